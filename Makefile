@@ -1,0 +1,45 @@
+# Busro
+PYTHON ?= /usr/bin/python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIG := signoff/busro.toml
+CORNER ?= tt
+
+.PHONY: all venv build main test signoff sim checks clean
+
+all: build test
+
+# Python environment for the scripts and tests
+venv: $(VENV)/.done
+$(VENV)/.done:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir numpy scipy pytest matplotlib
+	touch $@
+
+# Everything the sign-off run reads is source at this stage
+build: venv
+	@echo "build: circuits and benches are plain SPICE, nothing to compile"
+
+# Whole oscillator at typical, with a plot of clk and the triangle
+main: venv
+	signoff sim $(CONFIG) osc --corner $(CORNER)
+	python3 scripts/plot_osc.py build/signoff/busro.sim.osc/spec/osc/$(CORNER)/tri.txt build/plots/osc_$(CORNER).png
+
+# One bench at one corner: make sim BENCH=trim CORNER=ss_hot
+sim: venv
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Tests of the measurement scripts
+test: venv
+	python3 -m pytest -v tests
+
+signoff: venv
+	signoff run $(CONFIG)
+
+# Design checks outside the rows
+checks: venv
+	signoff sim $(CONFIG) copy --corner $(CORNER)
+	signoff sim $(CONFIG) rstep --corner $(CORNER)
+
+clean:
+	rm -rf build

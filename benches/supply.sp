@@ -1,0 +1,65 @@
+* Busro frequency over supply at code 24
+.include $ROOT/circuits/busro.sp
+
+* Supplies ramp in 0.2 us, then stay steady
+vsup vsup 0 pwl(0 0 0.2u {vdd})
+rsup vsup VDD 1
+vcore vcore 0 pwl(0 0 0.2u {vdd_core})
+rcore vcore VDD_CORE 10
+
+* Enable at 0.5 us through 1 kOhm
+ven enx 0 pwl(0 0 0.5u 0 0.502u {vdd_core})
+ren enx en 1k
+
+* Reset code 24 (011000b)
+vt5 c5 0 0
+vt4 c4 0 {vdd_core}
+vt3 c3 0 {vdd_core}
+vt2 c2 0 0
+vt1 c1 0 0
+vt0 c0 0 0
+rt5 c5 trim5 1k
+rt4 c4 trim4 1k
+rt3 c3 trim3 1k
+rt2 c2 trim2 1k
+rt1 c1 trim1 1k
+rt0 c0 trim0 1k
+
+* Clock loads
+cclk clk 0 1p
+ccore clk_core 0 50f
+
+.csparam vsupply={vdd}
+.csparam vcoresupply={vdd_core}
+xdut VDD VDD_CORE 0 en trim5 trim4 trim3 trim2 trim1 trim0 clk clk_core busro
+
+.control
+save v(clk)
+
+* Run each supply from enable
+set k = 0
+foreach vs 2.7 3.0 3.3 3.6
+  alter @vsup[pwl] = [ 0 0 0.2u $vs ]
+  let half = $vs/2
+  tran 1n 14u 0 5n
+  meas tran t_s when v(clk)=$&half rise=3
+  meas tran t_e when v(clk)=$&half rise=6
+  let f = 3/(t_e - t_s)*1e-6
+  echo "f at $vs V: $&f MHz"
+  set fs$k = "$&f"
+  let next = $k + 1
+  set k = "$&next"
+end
+
+* Largest change over the supply range
+let fs = vector(4)
+let fs[0] = $fs0
+let fs[1] = $fs1
+let fs[2] = $fs2
+let fs[3] = $fs3
+let fmax = vecmax(fs)
+let fmin = vecmin(fs)
+let df_pct = 100*(fmax - fmin)/fmin
+echo "df_pct = $&df_pct"
+.endc
+.end
