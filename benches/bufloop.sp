@@ -1,68 +1,39 @@
 * Dummy node buffer loop gain and edge excursion
-.param inom={6.5u*vdd/3.3}
-.param imax={10.5u*vdd/3.6}
-.param iu=inom
-
-* supplies
-vddb vddb 0 {vdd}
+* supplies, the buffer on its own ammeter
 vdd VDD 0 {vdd}
+vddb VDD vddb 0
 ven en0 0 dc {vdd}
 ren en0 en_h 1k
 
-* bias stand-in for the reference
-ibias VDD nbias {iu/4}
-xnb nbias nbias 0 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* trim code through 1 kOhm, starts at the reset code 24
+vt5 c5 0 0
+vt4 c4 0 {vdd}
+vt3 c3 0 {vdd}
+vt2 c2 0 0
+vt1 c1 0 0
+vt0 c0 0 0
+rt5 c5 t5_h 1k
+rt4 c4 t4_h 1k
+rt3 c3 t3_h 1k
+rt2 c2 t2_h 1k
+rt1 c1 t1_h 1k
+rt0 c0 t0_h 1k
 
-* vmid tap, 125 kOhm source with the ladder filter
-vmidac vm0 0 dc {vdd/2} ac 1
-rmid vm0 vmid 125k
-cmid vmid 0 2p
+* reference, bias and core
+xlad VDD 0 en_h vh vmid vl ladder
+xref VDD 0 en_h vmid pcas rtop pg reference
+xtrim VDD 0 rtop t0_h t1_h t2_h t3_h t4_h t5_h trim_res
+xbias VDD 0 en_h pg pcas ncas nbias pbias bias
+xcore VDD 0 en_h pg pcas ncas php phpb phn phnb tri dummy core
 
-xbuf vddb 0 en_h nbias vmid dummy buffer
+* buffer input through the measurement source from the real vmid tap
+vinj vbin vmid dc 0 ac 1
+xbuf vddb 0 en_h nbias vbin dummy buffer
 
-* charge branch, PMOS mirror and cascode units
-ipref pg 0 {iu}
-xpd1 pg pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xpd2 pg pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xpd3 pg pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xpd4 pg pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xpm1 pms pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xpm2 pms pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xpm3 pms pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xpm4 pms pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-vpcas pcas 0 {vdd-1.4}
-xpc1 psw pcas pms VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xpc2 psw pcas pms VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xpc3 psw pcas pms VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xpc4 psw pcas pms VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* discharge branch, NMOS mirror and cascode units
-inref VDD ng {iu}
-xnd1 ng ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnd2 ng ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnd3 ng ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnd4 ng ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnm1 nms ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnm2 nms ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnm3 nms ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnm4 nms ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-vncas ncas 0 1.4
-xnc1 nsw ncas nms 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnc2 nsw ncas nms 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnc3 nsw ncas nms 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnc4 nsw ncas nms 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* steering switches, tri held at mid-rail by the integrator stand-in
+* tri held at mid-rail, the integrator stand-in
 vtri tri 0 {vdd/2}
-xsp1 tri php psw VDD sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xsp2 dummy phpb psw VDD sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xsn1 tri phn nsw 0 sg13_hv_nmos w=5u l=0.6u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xsn2 dummy phnb nsw 0 sg13_hv_nmos w=5u l=0.6u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* dummy wiring estimate
-cwire dummy 0 30f
-
-* phases, discharge state while ph is high, 1 ns edges
+* phases, discharge state while ph is high, 1 ns edges through 200 Ohm
 vph ph0 0 dc 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
 vphb phb0 0 dc {vdd} pulse({vdd} 0 1u 1n 1n 499n 1u)
 rph1 ph0 php 200
@@ -70,22 +41,28 @@ rph2 phb0 phpb 200
 rph3 ph0 phn 200
 rph4 phb0 phnb 200
 
+* wiring estimates
+cwpg pg 0 50f
+cwrt rtop 0 50f
+cwvm vmid 0 50f
+
 .control
-* read the corner supply
+* Keep the results in the constants plot, because each analysis opens a new plot
+let pm = vector(4)
+let ugf = vector(4)
+let idx = 0
+
+* Read the corner supply
 op
 let vddv = v(vdd)
 set vdds = "$&vddv"
-let inomv = 6.5e-6*$vdds/3.3
-let imaxv = 10.5e-6*$vdds/3.6
-set inoms = "$&inomv"
-set imaxs = "$&imaxv"
 
-* loop gain in both states at nominal and highest current
-foreach ival $inoms $imaxs
-  let ibq = $ival/4
-  alter ibias dc = $&ibq
-  alter ipref dc = $ival
-  alter inref dc = $ival
+* Loop gain in both states at the reset code and at code 0, the largest current
+foreach code 24 0
+  if $code = 0
+    alter vt4 dc = 0
+    alter vt3 dc = 0
+  end
   foreach st 0 $vdds
     alter vph dc = $st
     alter vphb dc = $vdds
@@ -93,47 +70,29 @@ foreach ival $inoms $imaxs
       alter vphb dc = 0
     end
     ac dec 40 1k 1g
-    let h = v(dummy)/v(vmid)
+    let h = v(dummy)/v(vbin)
     let tl = h/(1-h)
     let mag = db(tl)
     let phs = 180 + cph(tl)*180/pi
     meas ac ugv when mag=0
     meas ac pmv find phs when mag=0
     meas ac a0 find mag at=1k
-    echo "case i = $ival ph = $st: ugf = $&ugv pm = $&pmv a0_db = $&a0"
+    echo "case code $code ph = $st: ugf = $&ugv pm = $&pmv a0_db = $&a0"
+    let pm[idx] = pmv
+    let ugf[idx] = ugv
+    let idx = idx + 1
   end
 end
 
-* collect the worst case
-let pm_deg = min(ac1.pmv, min(ac2.pmv, min(ac3.pmv, ac4.pmv)))
-let ugf_mhz = 1e-6*min(ac1.ugv, min(ac2.ugv, min(ac3.ugv, ac4.ugv)))
-let ugf_max_mhz = 1e-6*max(ac1.ugv, max(ac2.ugv, max(ac3.ugv, ac4.ugv)))
+* Collect the worst case
+let pm_deg = vecmin(pm)
+let ugf_mhz = 1e-6*vecmin(ugf)
+let ugf_max_mhz = 1e-6*vecmax(ugf)
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "ugf_max_mhz = $&ugf_max_mhz"
 
-* own supply current at the nominal current, mean of the two states
-let ibq = $inoms/4
-alter ibias dc = $&ibq
-alter ipref dc = $inoms
-alter inref dc = $inoms
-alter vph dc = 0
-alter vphb dc = $vdds
-op
-let ich = -i(vddb) - $inoms
-set ichs = "$&ich"
-alter vph dc = $vdds
-alter vphb dc = 0
-op
-let idis = -i(vddb)
-let idd_nom_ua = 1e6*($ichs + idis)/2
-echo "idd_nom_ua = $&idd_nom_ua"
-
-* edge excursion at the highest current
-let ibq = $imaxs/4
-alter ibias dc = $&ibq
-alter ipref dc = $imaxs
-alter inref dc = $imaxs
+* Edge excursion at code 0, the phases toggling every 0.5 us
 alter vph dc = 0
 alter vphb dc = $vdds
 tran 0.2n 5u
@@ -144,19 +103,9 @@ meas tran dvavg avg dv from=2u to=5u
 meas tran ibuf avg i(vddb) from=2u to=5u
 let dev_mv = 1000*max(abs(dvmax), abs(dvmin))
 let offset_mv = 1000*dvavg
-let idd_buf_ua = -1e6*ibuf
+let idd_buf_ua = 1e6*ibuf
 echo "dev_mv = $&dev_mv"
 echo "offset_mv = $&offset_mv"
-let iq_buf_ua = idd_buf_ua - 0.5e6*$imaxs
 echo "idd_buf_ua = $&idd_buf_ua"
-echo "iq_buf_ua = $&iq_buf_ua"
-
-* supply current with the enable low
-* Average over whole periods, because the load still swings dummy rail to rail.
-alter ven dc = 0
-tran 1n 4u
-meas tran ioff avg i(vddb) from=2u to=4u
-let idd_off_ua = -1e6*ioff
-echo "idd_off_ua = $&idd_off_ua"
 .endc
 .end

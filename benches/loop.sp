@@ -1,7 +1,6 @@
 * Reference OTA loop gain
 * supplies
 vsup VDD 0 {vdd}
-vic VDD vddc 0
 
 * enable through 1 kOhm
 ven enable 0 {vdd}
@@ -37,45 +36,15 @@ cwvh vh 0 50f
 cwvm vmid 0 50f
 cwvl vl 0 50f
 
-* charge copy, four units and four cascodes into a node at VDD/2
-xq1 qd pg vddc vddc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xq2 qd pg vddc vddc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xq3 qd pg vddc vddc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xq4 qd pg vddc vddc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xqc1 qout pcas qd vddc sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xqc2 qout pcas qd vddc sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xqc3 qout pcas qd vddc sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xqc4 qout pcas qd vddc sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-vq qout 0 {vdd/2}
-
-* feed leg, four units and four cascodes into the NMOS master
-xf1 fd pg vddc vddc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xf2 fd pg vddc vddc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xf3 fd pg vddc vddc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xf4 fd pg vddc vddc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xfc1 ng pcas fd vddc sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xfc2 ng pcas fd vddc sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xfc3 ng pcas fd vddc sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xfc4 ng pcas fd vddc sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnc1 ng ncas nd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnc2 ng ncas nd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnc3 ng ncas nd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnc4 ng ncas nd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnm1 nd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnm2 nd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnm3 nd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnm4 nd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* discharge copy, four units and four cascodes from a node at VDD/2
-xdc1 dout ncas dd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdc2 dout ncas dd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdc3 dout ncas dd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdc4 dout ncas dd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdm1 dd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdm2 dd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdm3 dd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdm4 dd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-vd dout 0 {vdd/2}
+* core and buffer as the mirror load on pg, pcas and ncas
+* Charge flows onto tri and discharge comes from dummy, so both branches conduct.
+xcore VDD 0 en_h pg pcas ncas php phpb phn phnb tri dummy core
+xbuf VDD 0 en_h nbias vmid dummy buffer
+vtri tri 0 {vdd/2}
+vphp php 0 0
+vphpb phpb 0 {vdd}
+vphn phn 0 0
+vphnb phnb 0 {vdd}
 
 .control
 * The OTA compares vinput with rtop directly, so the feedback factor is one

@@ -7,8 +7,10 @@ rsup vsup VDD 1
 vcore vcore 0 pwl(0 0 0.2u {vdd_core})
 rcore vcore VDD_CORE 10
 
-* Enable at 1 us through 1 kOhm, 2 ns edge
-ven enx 0 pwl(0 0 1u 0 1.002u {vdd_core})
+* Enable at 3 us through 1 kOhm, 2 ns edge
+* The ladder's tap filters charge to VDD through the disabled ladder for about
+* 2 us after the supply ramp, so the off current is read just before enable.
+ven enx 0 pwl(0 0 3u 0 3.002u {vdd_core})
 ren enx en 1k
 
 * Reset code 24 (011000b)
@@ -30,31 +32,28 @@ xdut VDD VDD_CORE 0 en trim5 trim4 trim3 trim2 trim1 trim0 clk clk_core busro
 
 .control
 save v(clk) v(xdut.tri) v(xdut.dummy) i(vsup) v(xdut.xcore.pcm) v(xdut.xcore.pcd) v(xdut.xcore.ncm) v(xdut.xcore.ncd) v(VDD)
-tran 1n 20u 0 5n
+tran 1n 21u 0 5n
 let half = vsupply/2
 
 * Supply current while disabled
-meas tran q_off integ i(vsup) from=0.5u to=0.95u
+meas tran q_off integ i(vsup) from=2.5u to=2.95u
 let idd_off_ua = -q_off/0.45u*1e6
 echo "idd_off_ua = $&idd_off_ua"
 
 * First full period after enable
-meas tran t_r2 when v(clk)=$&half rise=2
-let t_first_us = (t_r2 - 1u)*1e6
+meas tran t_r2 when v(clk)=$&half rise=2 from=3u
+let t_first_us = (t_r2 - 3u)*1e6
 echo "t_first_us = $&t_first_us"
 
-* Period and duty over the settled cycles
-meas tran t_a when v(clk)=$&half rise=5
-meas tran t_b when v(clk)=$&half rise=15
-meas tran t_fa when v(clk)=$&half fall=5
-let f_mhz = 10/(t_b - t_a)*1e-6
+* Period and duty over seven settled cycles
+* Rise 11 comes by about 19 us at 0.75 MHz, the lowest frequency the rows allow.
+meas tran t_a when v(clk)=$&half rise=4 from=3u
+meas tran t_b when v(clk)=$&half rise=11 from=3u
+meas tran t_fa when v(clk)=$&half fall=1 from=t_a
+let f_mhz = 7/(t_b - t_a)*1e-6
 echo "f_mhz = $&f_mhz"
-let period = (t_b - t_a)/10
-let high = t_fa - t_a
-if high < 0
-  let high = high + period
-end
-let duty_pct = 100*high/period
+let period = (t_b - t_a)/7
+let duty_pct = 100*(t_fa - t_a)/period
 echo "duty_pct = $&duty_pct"
 
 * Supply current over whole periods

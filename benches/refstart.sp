@@ -1,5 +1,5 @@
 * Reference start-up and enable
-* chain under test, code 24, loads return into a stiff VDD/2 divider
+* Chain under test at code 24
 .subckt chain VDD en rtop pg
 ren en en_h 1k
 rt0 t0_h 0 1k
@@ -20,46 +20,12 @@ cwvh vh 0 50f
 cwvm vmid 0 50f
 cwvl vl 0 50f
 
-* VDD/2 for the copies
+* core and buffer as the mirror load, tri held at VDD/2 by a stiff divider
+* Charge flows onto tri and discharge comes from dummy, so both branches conduct.
 rh1 VDD half 10k
 rh2 half 0 10k
-* charge copy, four units and four cascodes into a node at VDD/2
-xq1 qd pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xq2 qd pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xq3 qd pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xq4 qd pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xqc1 half pcas qd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xqc2 half pcas qd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xqc3 half pcas qd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xqc4 half pcas qd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* feed leg, four units and four cascodes into the NMOS master
-xf1 fd pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xf2 fd pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xf3 fd pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xf4 fd pg VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xfc1 ng pcas fd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xfc2 ng pcas fd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xfc3 ng pcas fd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xfc4 ng pcas fd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnc1 ng ncas nd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnc2 ng ncas nd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnc3 ng ncas nd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnc4 ng ncas nd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnm1 nd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnm2 nd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnm3 nd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnm4 nd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* discharge copy, four units and four cascodes from a node at VDD/2
-xdc1 half ncas dd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdc2 half ncas dd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdc3 half ncas dd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdc4 half ncas dd 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdm1 dd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdm2 dd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdm3 dd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdm4 dd ng 0 0 sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcore VDD 0 en_h pg pcas ncas 0 VDD 0 VDD half dummy core
+xbuf VDD 0 en_h nbias vmid dummy buffer
 .ends
 
 * fast ramp in 1 us, then enable low from 12 us to 16 us

@@ -29,9 +29,11 @@ rt0 c0 trim0 1k
 cclk clk 0 1p
 ccore clk_core 0 50f
 
-* Trim resistor copy for the code sweep, held at VDD/2
-* The copy sees the same code at VDD level, so its current ratio between
-* codes predicts the oscillator's frequency ratio.
+* Trim resistor copy for the code sweep, on its own steady supply
+* The DUT supplies are still at 0 V in the operating point, so the copy gets its
+* own source. Its current ratio between codes predicts the oscillator's
+* frequency ratio, because 2 tau is only about 2% of the period.
+vcopy VCOPY 0 {vdd}
 vrt rsweep 0 {vdd/2}
 vs5 s5 0 0
 vs4 s4 0 0
@@ -39,7 +41,7 @@ vs3 s3 0 0
 vs2 s2 0 0
 vs1 s1 0 0
 vs0 s0 0 0
-xsweep VDD 0 rsweep s0 s1 s2 s3 s4 s5 trim_res
+xsweep VCOPY 0 rsweep s0 s1 s2 s3 s4 s5 trim_res
 
 .csparam vsupply={vdd}
 .csparam vcoresupply={vdd_core}
@@ -47,42 +49,44 @@ xdut VDD VDD_CORE 0 en trim5 trim4 trim3 trim2 trim1 trim0 clk clk_core busro
 
 .control
 save v(clk) i(vrt)
+define bitof(codeval, bitpos) floor(codeval/(2^bitpos)) - 2*floor(codeval/(2^(bitpos+1)))
 let half = vsupply/2
 let current = vector(64)
 let ftemp = vector(3)
 option temp=27
 
-* Sweep the code on the resistor copy, ending at the reset code
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 24
-  let rest = $code
-  let b5 = floor(rest/32)
-  let rest = rest - 32*b5
-  let b4 = floor(rest/16)
-  let rest = rest - 16*b4
-  let b3 = floor(rest/8)
-  let rest = rest - 8*b3
-  let b2 = floor(rest/4)
-  let rest = rest - 4*b2
-  let b1 = floor(rest/2)
-  let b0 = rest - 2*b1
-  let v5 = b5*vcoresupply
-  let v4 = b4*vcoresupply
-  let v3 = b3*vcoresupply
-  let v2 = b2*vcoresupply
-  let v1 = b1*vcoresupply
-  let v0 = b0*vcoresupply
-  alter vt5 dc=$&v5
-  alter vt4 dc=$&v4
-  alter vt3 dc=$&v3
-  alter vt2 dc=$&v2
-  alter vt1 dc=$&v1
-  alter vt0 dc=$&v0
-  let w5 = b5*vsupply
-  let w4 = b4*vsupply
-  let w3 = b3*vsupply
-  let w2 = b2*vsupply
-  let w1 = b1*vsupply
-  let w0 = b0*vsupply
+* Keep every result in the constants plot, because each analysis opens a new plot
+let code = 0
+let k = 0
+let err = 0
+let up = 0
+let step = 0
+let best = 24
+let besterr = 0
+let f24 = 0
+let fnow = 0
+let v5 = 0
+let v4 = 0
+let v3 = 0
+let v2 = 0
+let v1 = 0
+let v0 = 0
+let w5 = 0
+let w4 = 0
+let w3 = 0
+let w2 = 0
+let w1 = 0
+let w0 = 0
+
+* Sweep the 64 codes on the resistor copy
+let code = 0
+while code < 64
+  let w5 = bitof(code, 5)*vsupply
+  let w4 = bitof(code, 4)*vsupply
+  let w3 = bitof(code, 3)*vsupply
+  let w2 = bitof(code, 2)*vsupply
+  let w1 = bitof(code, 1)*vsupply
+  let w0 = bitof(code, 0)*vsupply
   alter vs5 dc=$&w5
   alter vs4 dc=$&w4
   alter vs3 dc=$&w3
@@ -90,13 +94,21 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vs1 dc=$&w1
   alter vs0 dc=$&w0
   op
-  let current[$code] = -i(vrt)
+  let current[code] = -i(vrt)
+  let code = code + 1
 end
+let r_ratio_0 = current[24]/current[0]
+let r_ratio_63 = current[24]/current[63]
+echo "copy R(0)/R(24) = $&r_ratio_0, R(63)/R(24) = $&r_ratio_63"
 
-* Frequency at the reset code
+* Frequency at the reset code, 27 C
+let v4 = vcoresupply
+let v3 = vcoresupply
+alter vt4 dc=$&v4
+alter vt3 dc=$&v3
 tran 1n 14u 0 5n
-meas tran t_s when v(clk)=$&half rise=3
-meas tran t_e when v(clk)=$&half rise=6
+meas tran t_s when v(clk)=$&half rise=3 from=0.5u
+meas tran t_e when v(clk)=$&half rise=6 from=0.5u
 let f24 = 3/(t_e - t_s)*1e-6
 echo "f at code 24, 27 C: $&f24 MHz"
 
@@ -112,65 +124,64 @@ while k < 64
   end
   let k = k + 1
 end
+
+* Trim step at the chosen code, the larger of its two neighbours
+let step = 0
+if best > 0
+  let step = abs(current[best-1]/current[best] - 1)
+end
+if best < 63
+  let up = abs(current[best+1]/current[best] - 1)
+  if up > step
+    let step = up
+  end
+end
+let step_pct = 100*step
 echo "code_27 = $&best"
+echo "step_27_pct = $&step_pct"
+
+* Set the chosen code on the oscillator
+let v5 = bitof(best, 5)*vcoresupply
+let v4 = bitof(best, 4)*vcoresupply
+let v3 = bitof(best, 3)*vcoresupply
+let v2 = bitof(best, 2)*vcoresupply
+let v1 = bitof(best, 1)*vcoresupply
+let v0 = bitof(best, 0)*vcoresupply
+alter vt5 dc=$&v5
+alter vt4 dc=$&v4
+alter vt3 dc=$&v3
+alter vt2 dc=$&v2
+alter vt1 dc=$&v1
+alter vt0 dc=$&v0
 
 * Confirm at 27 C, then both ends
-set code = "$&best"
-  let rest = $code
-  let b5 = floor(rest/32)
-  let rest = rest - 32*b5
-  let b4 = floor(rest/16)
-  let rest = rest - 16*b4
-  let b3 = floor(rest/8)
-  let rest = rest - 8*b3
-  let b2 = floor(rest/4)
-  let rest = rest - 4*b2
-  let b1 = floor(rest/2)
-  let b0 = rest - 2*b1
-  let v5 = b5*vcoresupply
-  let v4 = b4*vcoresupply
-  let v3 = b3*vcoresupply
-  let v2 = b2*vcoresupply
-  let v1 = b1*vcoresupply
-  let v0 = b0*vcoresupply
-  alter vt5 dc=$&v5
-  alter vt4 dc=$&v4
-  alter vt3 dc=$&v3
-  alter vt2 dc=$&v2
-  alter vt1 dc=$&v1
-  alter vt0 dc=$&v0
-  let w5 = b5*vsupply
-  let w4 = b4*vsupply
-  let w3 = b3*vsupply
-  let w2 = b2*vsupply
-  let w1 = b1*vsupply
-  let w0 = b0*vsupply
-  alter vs5 dc=$&w5
-  alter vs4 dc=$&w4
-  alter vs3 dc=$&w3
-  alter vs2 dc=$&w2
-  alter vs1 dc=$&w1
-  alter vs0 dc=$&w0
 set idx = 0
 foreach tc 27 -40 105
   option temp=$tc
   tran 1n 14u 0 5n
-  meas tran t_s when v(clk)=$&half rise=3
-  meas tran t_e when v(clk)=$&half rise=6
+  meas tran t_s when v(clk)=$&half rise=3 from=0.5u
+  meas tran t_e when v(clk)=$&half rise=6 from=0.5u
   let fnow = 3/(t_e - t_s)*1e-6
   let ftemp[$idx] = fnow
   echo "f at $tc C: $&fnow MHz"
   let next = $idx + 1
   set idx = "$&next"
 end
+let f_trim27_mhz = ftemp[0]
+echo "f_trim27_mhz = $&f_trim27_mhz"
+
+* Drift only where the chosen code really trims to 1 MHz
 let dcold = abs(ftemp[1]/ftemp[0] - 1)
 let dhot = abs(ftemp[2]/ftemp[0] - 1)
 let drift_pct = 100*dcold
 if dhot > dcold
   let drift_pct = 100*dhot
 end
-let f_trim27_mhz = ftemp[0]
-echo "f_trim27_mhz = $&f_trim27_mhz"
-echo "drift_pct = $&drift_pct"
+let miss = abs(f_trim27_mhz - 1)
+if miss > step
+  echo "f at the chosen code misses 1 MHz by more than one trim step, so no drift figure"
+else
+  echo "drift_pct = $&drift_pct"
+end
 .endc
 .end

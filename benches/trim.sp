@@ -64,8 +64,8 @@ foreach code 24 0 63
   alter vt1 dc=$&v1
   alter vt0 dc=$&v0
   tran 1n 14u 0 5n
-  meas tran t_s when v(clk)=$&half rise=3
-  meas tran t_e when v(clk)=$&half rise=6
+  meas tran t_s when v(clk)=$&half rise=3 from=0.5u
+  meas tran t_e when v(clk)=$&half rise=6 from=0.5u
   let f = 3/(t_e - t_s)*1e-6
   set f$code = "$&f"
 end

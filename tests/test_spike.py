@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 import spike  # noqa: E402
 
@@ -72,13 +73,20 @@ def test_missing_file_fails(tmp_path):
     assert "spike_mv" not in result.stdout
 
 
-def test_garbled_file_fails(tmp_path):
+def test_garbled_file_fails():
     print("garbled file")
-    path = tmp_path / "tri.txt"
-    path.write_text("time tri\n0 0.8\nnot a number\n")
-    result = subprocess.run([sys.executable, str(ROOT / "scripts/spike.py"), str(path)],
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/spike.py"), str(CASES / "spike_garbled.txt")],
                             capture_output=True, text=True)
     assert result.returncode != 0
+    assert "spike_mv" not in result.stdout
+
+
+def test_short_file_fails():
+    print("too few samples")
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/spike.py"), str(CASES / "spike_short.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "spike_mv" not in result.stdout
 
 
 def test_flat_wave_fails():
