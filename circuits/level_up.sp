@@ -21,10 +21,15 @@ XMP3 y x VDD VDD sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMN5 y x VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * leak x high without a core supply
-* Pulls x high, so out_h is low whenever the core input cannot hold x down. It draws
-* about 50 nA while in is high and grows when VDD_CORE collapses.
-XMP4 x VDD_CORE lk VDD sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMP5 lk VDD_CORE VDD VDD sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* One device with no inner node, because a node between two long channels floated far
+* outside the rails on a fast supply ramp. L = 60u keeps it near 0.16 uA at tt while in
+* is high, and the pull-down still beats it and the load at 1.08 V at ss_cold.
+XMP4 x VDD_CORE VDD VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* tie x to VDD
+* The gates of XMP2 and XMP4 couple y up and x down on a 0.2 us supply ramp, enough to
+* flip the latch. About 74 fF of MIM makes x follow VDD, at the cost of slower edges.
+XC1 x VDD cap_cmim w=7u l=7u
 
 * buffer the output
 XMN4 out_h x VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
