@@ -22,12 +22,12 @@ build: venv
 
 # Whole oscillator at typical, with a plot of clk and the triangle
 main: venv
-	signoff sim $(CONFIG) osc --corner $(CORNER)
-	python3 scripts/plot_osc.py build/signoff/busro.sim.osc/spec/osc/$(CORNER)/tri.txt build/plots/osc_$(CORNER).png
+	signoff sim $(CONFIG) osc --corner $(CORNER) --samples 0 --out build/main
+	python3 scripts/plot_osc.py build/main/spec/osc/$(CORNER)/tri.txt build/plots/osc_$(CORNER).png
 
 # One bench at one corner: make sim BENCH=trim CORNER=ss_hot
 sim: venv
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)_$(CORNER)
 
 # Tests of the measurement scripts
 test: venv
@@ -36,10 +36,12 @@ test: venv
 signoff: venv
 	signoff run $(CONFIG)
 
-# Design checks outside the rows
+# Design checks outside the rows: copy ratio over supply, rtop step, level shifter
+CHECKS := benches/checks/checks.toml
 checks: venv
-	signoff sim $(CONFIG) copy --corner $(CORNER)
-	signoff sim $(CONFIG) rstep --corner $(CORNER)
+	signoff sim $(CHECKS) copy --corner $(CORNER) --out build/checks/copy
+	signoff sim $(CHECKS) rstep --corner $(CORNER) --out build/checks/rstep
+	signoff sim $(CHECKS) levelup --corner $(CORNER) --out build/checks/levelup
 
 clean:
 	rm -rf build

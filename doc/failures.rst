@@ -1,6 +1,8 @@
 Design failures
 ===============
 
+Each entry gives what failed, its cause and its fix. Figures are from the schematic.
+
 Whole-circuit operating point
   A DC operating point of the whole oscillator at full supply ends in NaN. Cause: the
   reference and bias loops have several solutions with no start-up path in a DC solve.
@@ -8,15 +10,55 @@ Whole-circuit operating point
 
 Time step at the comparator trips
   With method=gear, and with plain trapezoidal steps at reltol=1e-4, ngspice stops with
-  "timestep too small" (node vdd) at the first to third comparator trip; a 100 pF decap,
-  rshunt, gmin and maxord=2 did not help, and a 1 ns step limit passes at five times the
-  CPU time. Cause not found yet. Stand-in: trtol=1 in the sign-off options, which
-  passes the osc bench at tt.
+  "timestep too small" (node vdd) at a comparator trip. A 100 pF decap, rshunt, gmin and
+  maxord=2 did not help, and a 1 ns step limit passes at five times the CPU time. A dump
+  of every node at the abort (osc bench at tt, 10.55 us) shows no node outside the rails
+  near the trip, only comp_l's gain stage (xa, y) mid-transition. Cause not found. Stand-in:
+  trtol=1 in the sign-off options.
+
+Leaker node in level_up
+  The trim, supply, osc and temp benches stopped with "timestep too small" at ss_hot and
+  ss_cold. Cause: the node between the two 0.3u/100u leaker PMOS in each level_up was held
+  only by their channels and swung from +2.2 V to -11 V on the 0.2 us supply ramp. Fix: one
+  0.3u/60u leaker from VDD to x with no inner node, and 74 fF of MIM from x to VDD, since
+  without it gate coupling flipped the latch on a fast ramp (out_h to 2.46 V at ff_cold).
+  The trim bench now runs to its end at ss_hot and ss_cold, and out_h stays below 0.11 V on
+  every ramp of the levelup bench at all four corners. Edges are about twice as slow
+  (enable delay 103 ns at tt, 166 ns at ss_cold).
+
+Supply current with en low
+  The osc bench read 3.44 uA at tt with en low. Cause: the bench read it from 0.5 to
+  0.95 us, while the disabled ladder's tap filters were still charging to VDD through the
+  ladder after the 0.2 us supply ramp. A transient with en held low, one ammeter per block,
+  read 0.10 uA after 15 us, nearly all of it in the level shifters' leakers. Fix: enable at
+  3 us and read the off current from 2.5 to 2.95 us (0.16 uA at tt).
+
+Window of the osc bench
+  The osc bench measured from the 5th to the 15th rising edge of clk in 20 us, so the 15th
+  edge fell after the end at ss_hot (0.775 MHz). Fix: seven periods from the 4th to the
+  11th rising edge after enable, which ends by about 19 us at 0.75 MHz, the lowest
+  frequency that the rows allow at the reset code.
+
+Code choice of the temp bench
+  The temp bench chose code 0 at every corner, so drift was measured untrimmed. Cause: the
+  trim resistor copy took its bit inverters' supply from the oscillator's VDD, which is
+  0 V in the operating point before the supply ramp, so no bypass switch closed and every
+  code gave the same current. Fix: the copy has its own steady source. At tt the bench
+  chooses code 19, measures 1.0046 MHz at 27 C and 0.64 % drift.
+
+Hand copies in the small benches
+  loop, refstart and bufloop carried their own copies of the mirror and switch devices,
+  and bufloop's switches (10u/0.5u) no longer matched the core's (4u/0.5u). Fix: they
+  instantiate core and buffer from circuits/ with tri held at VDD/2, and bufloop takes its
+  currents from the real reference at codes 24 and 0.
+
+Results lost between analyses
+  The new bufloop bench failed with 'RHS "idx + 1" invalid'. Cause: each ngspice analysis
+  opens a new plot, and a vector first made after an analysis is gone after the next one.
+  Fix: every result that must survive is made before the first analysis, in the constants
+  plot.
 
 Slow comparators
   The first two-stage comparators took 8.2 ns at tt. Cause: the first stage swings to
   its rail. Fix: cross-coupled preamp loads and narrow strong-inversion loads; now 5.6
   and 6.15 ns, still over the 4 ns share of tau.
-
-Supply current with en low
-  3.44 uA at tt (osc bench) against the 1 uA aim. Not yet traced.
