@@ -63,12 +63,30 @@ X0 vdd vdd vdd vdd en enoff slope rlen=135.4u
 X24 vdd vdd_h vdd_l vdd_off en enoff slope rlen=180u
 X63 vdd vdd vdd vdd en enoff slope rlen=253.2u
 
+
+* static trip points, with tri stepped from each threshold by dv
+vref2 ref2 0 {vdd/2}
+XRREF2 ref2 am2 0 rhigh w=1u l=180u
+vam2 am2 0 0
+FNB2 vdd nb2 vam2 0.25
+XMNB2 nb2 nb2 0 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+FPB2 pb2 0 vam2 0.25
+XMPB2 pb2 pb2 vdd vdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+vthh thh 0 {0.75*vdd}
+vthl thl 0 {0.25*vdd}
+vdv dv 0 0
+edh trih thh dv 0 1
+edl tril thl dv 0 1
+XHS vdd 0 en nb2 trih thh seths comp_h
+XLS vdd 0 en pb2 tril thl rsths comp_l
+
 .control
 set noaskquit
 tran 0.05n 700n 0 0.2n
 
 * quiescent and disabled currents before the ramps start
 let vhalf = v(vdd)[0]/2
+set vhalfs = "$&vhalf"
 meas tran ih avg i(vsh) from=30n to=48n
 meas tran il avg i(vsl) from=30n to=48n
 meas tran ioff avg i(vsoff) from=30n to=48n
@@ -114,5 +132,16 @@ echo "td_h0_ns = $tdh0"
 echo "td_h63_ns = $tdh63"
 echo "td_l0_ns = $tdl0"
 echo "td_l63_ns = $tdl63"
+let td_sum = $tdh24 + $tdl24
+echo "td_sum_ns = $&td_sum"
+
+* input offset of each trip, positive when tri is above its threshold
+dc vdv -0.03 0.03 0.0001
+meas dc vth_h when v(seths)=$vhalfs rise=1
+meas dc vth_l when v(rsths)=$vhalfs fall=1
+let os_h_mv = vth_h*1e3
+let os_l_mv = vth_l*1e3
+echo "os_h_mv = $&os_h_mv"
+echo "os_l_mv = $&os_l_mv"
 .endc
 .end
