@@ -41,7 +41,7 @@ set k = 0
 foreach vs 2.7 3.0 3.3 3.6
   alter @vsup[pwl] = [ 0 0 0.2u $vs ]
   let half = $vs/2
-  tran 1n 14u 0 5n
+  tran 1n 10u 0 5n
   meas tran t_s when v(clk)=$&half rise=3 from=0.5u
   meas tran t_e when v(clk)=$&half rise=6 from=0.5u
   let f = 3/(t_e - t_s)*1e-6

@@ -63,7 +63,13 @@ foreach code 24 0 63
   alter vt2 dc=$&v2
   alter vt1 dc=$&v1
   alter vt0 dc=$&v0
-  tran 1n 14u 0 5n
+
+  * Stop after the 6th rising edge, about 11 us at code 63 at the slow corners
+  set stop = 10u
+  if $code = 63
+    set stop = 12u
+  end
+  tran 1n $stop 0 5n
   meas tran t_s when v(clk)=$&half rise=3 from=0.5u
   meas tran t_e when v(clk)=$&half rise=6 from=0.5u
   let f = 3/(t_e - t_s)*1e-6

@@ -73,17 +73,10 @@ def test_missing_file_fails(tmp_path):
     assert "spike_mv" not in result.stdout
 
 
-def test_garbled_file_fails():
-    print("garbled file")
-    result = subprocess.run([sys.executable, str(ROOT / "scripts/spike.py"), str(CASES / "spike_garbled.txt")],
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "spike_mv" not in result.stdout
-
-
-def test_short_file_fails():
-    print("too few samples")
-    result = subprocess.run([sys.executable, str(ROOT / "scripts/spike.py"), str(CASES / "spike_short.txt")],
+@pytest.mark.parametrize("case", ["spike_garbled.txt", "spike_short.txt"])
+def test_bad_file_fails(case):
+    print(f"bad input {case}")
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/spike.py"), str(CASES / case)],
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "spike_mv" not in result.stdout
