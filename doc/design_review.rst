@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan's review cases, in the project's terms.
+The cases found in the plan (R1 to R8 and the second review's case 1) and in the first
+cut (C1 to C8), with the run or pending row that covers each now. Figures are from the
+schematic in ``signoff run signoff/busro.toml`` unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +17,15 @@ The plan's review cases, in the project's terms.
      - Trim range misses f at the slow corners
      - high
      - C 2.0 pF, R(24) 255 kOhm, R0 0.75 R(24), dR 2.66 kOhm, reset code 24
-     - trim bench; rows untrimmed, trim_up, trim_down in signoff/pending
+     - trim bench, rows untrimmed, trim_up, trim_down at all four corners; f(0) is 1.024 MHz
+       at ss_cold and 1.027 MHz at ss_hot (design check printed by the trim bench)
    * - R2
      - Charge copy error and comparator delay over supply
      - high
      - MP0 cascode; tau at most 10 ns at tt
-     - osc bench (cascode Vds), supply bench; row supply in signoff/pending
+     - supply bench, row supply at all four corners; ``make checks`` (copy bench) moves the
+       charge copy against the current in R by 7e-5 % from 2.7 to 3.6 V at tt. tau is still
+       about 11.8 ns at tt (second review, case 1) but the row holds
    * - R3
      - A model built from the reference, taps and comparator alone runs 4 to 10 % short
      - high
@@ -35,12 +40,14 @@ The plan's review cases, in the project's terms.
      - OTA loop phase margin with the trim switches' capacitance
      - high
      - compensation for 60 degrees at ff_cold, 3.6 V, code 63
-     - loop bench; row loop_pm in signoff/pending
+     - loop bench, row loop_pm at all four corners; ``make checks`` (rstep bench) settles
+       rtop within 0.5 % in 0.49 us after a step from code 24 to 63 at tt
    * - R6
      - Overlap of the steering phases
      - medium
      - four phases from the latch
-     - osc bench (cascode and mirror Vds minimum; run at tt only) and latch bench; spike row in signoff/pending
+     - osc bench prints the cascode and mirror Vds minimum through the edges at every corner;
+       spike row (stretch) missed, see C4
    * - R7
      - Counter wrap, absent clk_ref, stopped clk_core at reset, first window over the ramp
      - high
@@ -50,10 +57,61 @@ The plan's review cases, in the project's terms.
      - The temp bench's choice of code
      - medium
      - 64-code DC sweep plus one transient at 27 C
-     - temp bench; row drift in signoff/pending
+     - temp bench, row drift at all four corners (see C3); CPU times in doc/cpu_times.rst
    * - Second review, case 1
      - Plain two-stage comparators at 12 uA cannot reach tau of 10 ns, so the supply row is missed
      - high
-     - cross-coupled preamp loads clamp the first stage's swing; delays went from 8.2 ns to 5.6 and
-       6.15 ns at tt (comp bench, schematic), so tau is about 11.8 ns
-     - still open: row supply in signoff/pending
+     - cross-coupled preamp loads clamp the first stage's swing (5.6 and 6.15 ns at tt). A second
+       attempt folds only the tri side into the gain stage: 4.72 and 5.67 ns at tt, 8.94 and 7.60 ns
+       at ss_hot, at 10 uA a comparator instead of 18.5 uA (comp bench). tau stays about 11.8 ns
+       at tt and 18.7 ns at ss_hot with the latch's first phase edge
+     - row supply met at all four corners in spite of it (1.16 % worst); tau over the plan's
+       budget is recorded in doc/failures.rst
+   * - C1
+     - Transients stop with "timestep too small" at the slow corners
+     - high
+     - level_up's leaker is one long PMOS with no inner node, plus 74 fF from x to VDD; trtol=1
+       stays because the trip of comp_l still stops the osc bench at tt without it
+     - every oscillator bench runs to its end at all four corners in the whole run; levelup bench
+       in ``make checks``
+   * - C2
+     - The osc bench's window is too short at ss_hot
+     - high
+     - five periods from the 4th to the 9th rising edge after enable, sized for 0.75 MHz
+     - osc bench at ss_hot and ss_cold in the whole run
+   * - C3
+     - The temp bench measured drift at code 0
+     - high
+     - the resistor copy gets its own supply; the bench prints the chosen code, f at 27 C and
+       the trim step, and no drift figure when f misses 1 MHz by more than that step
+     - temp bench at all four corners: codes 20, 3, 3 and 42 at tt, ss_hot, ss_cold, ff_cold
+   * - C4
+     - tri steps by 35 to 40 mV at each turning point
+     - high
+     - not yet repaired
+     - stretch row spike, 39.3 mV at tt and 56.4 mV at ff_cold; spike_stretch in signoff/pending
+   * - C5
+     - Benches carry stale copies of circuit devices
+     - medium
+     - loop, refstart and bufloop instantiate core and buffer; bufloop takes its currents from the
+       real reference at codes 24 and 0
+     - loop, bufloop and refstart at all four corners; bufloop's operating point still needs the
+       transient fallback in one state at ff_cold (bufloop_op in signoff/pending)
+   * - C6
+     - Rows that pass still stand in signoff/pending
+     - medium
+     - signoff/pending is rewritten from the whole run
+     - signoff/pending
+   * - C7
+     - Supply current with en low read 3.4 uA
+     - medium
+     - the osc bench read it while the disabled ladder's filters were still charging; it now
+       enables at 3 us and reads from 2.5 to 2.95 us
+     - osc bench prints idd_off_ua at every corner: 0.37 uA at tt, 0.58 uA at ff_cold
+   * - C8
+     - Supply current 80 uA at tt and 93 uA at ff_cold
+     - low
+     - comparators at 10 uA each (second attempt of case 1 above)
+     - rows supply_current and supply_current_stretch at every corner: 64.8 uA at tt, 76.1 uA
+       at ff_cold's process at 3.3 V and 27 C
+

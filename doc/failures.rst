@@ -13,8 +13,9 @@ Time step at the comparator trips
   "timestep too small" (node vdd) at a comparator trip. A 100 pF decap, rshunt, gmin and
   maxord=2 did not help, and a 1 ns step limit passes at five times the CPU time. A dump
   of every node at the abort (osc bench at tt, 10.55 us) shows no node outside the rails
-  near the trip, only comp_l's gain stage (xa, y) mid-transition. Cause not found. Stand-in:
-  trtol=1 in the sign-off options.
+  near the trip, only comp_l's gain stage (xa, y) mid-transition. The run without trtol=1
+  had used 141 s of CPU when it stopped halfway, against 163 s for the whole run with it, so
+  the option costs little. Cause not found. Stand-in: trtol=1 in the sign-off options.
 
 Leaker node in level_up
   The trim, supply, osc and temp benches stopped with "timestep too small" at ss_hot and
@@ -35,9 +36,10 @@ Supply current with en low
 
 Window of the osc bench
   The osc bench measured from the 5th to the 15th rising edge of clk in 20 us, so the 15th
-  edge fell after the end at ss_hot (0.775 MHz). Fix: seven periods from the 4th to the
-  11th rising edge after enable, which ends by about 19 us at 0.75 MHz, the lowest
-  frequency that the rows allow at the reset code.
+  edge fell after the end at ss_hot (0.775 MHz). Fix: five periods from the 4th to the 9th
+  rising edge after enable, which ends by about 15 us at 0.75 MHz, the lowest frequency
+  that the rows allow at the reset code. The trim, supply and temp benches stop after the
+  6th rising edge with the same margin (12 us at code 63, 10 us elsewhere).
 
 Code choice of the temp bench
   The temp bench chose code 0 at every corner, so drift was measured untrimmed. Cause: the
@@ -59,6 +61,14 @@ Results lost between analyses
   plot.
 
 Slow comparators
-  The first two-stage comparators took 8.2 ns at tt. Cause: the first stage swings to
-  its rail. Fix: cross-coupled preamp loads and narrow strong-inversion loads; now 5.6
-  and 6.15 ns, still over the 4 ns share of tau.
+  tau, the delay from a threshold crossing to the reversal of the current at tri, stays over
+  the 10 ns budgeted at tt and the 15 ns at ss_hot. Two attempts are recorded. The first
+  two-stage comparators took 8.2 ns at tt because the first stage swung to its rail.
+  Attempt 1 clamped that swing with cross-coupled preamp loads and narrow strong-inversion
+  loads (5.6 and 6.15 ns at tt, 18.5 uA a comparator). Attempt 2 folds only the tri side into
+  the gain stage and switches the first buffer stage about 1 V below VDD (4.72 and 5.67 ns
+  at tt, 8.94 and 7.60 ns at ss_hot, 10 uA a comparator, comp bench). Half of each delay is
+  the preamp's lag and half the swing of the high-impedance output node, and more tail
+  current moved the offset more than it gained in speed. With the latch's first phase edge,
+  tau is about 11.8 ns at tt and 18.7 ns at ss_hot. The supply row, which tau was budgeted
+  for, is met at every corner all the same (1.21 % worst, at ff_cold).
