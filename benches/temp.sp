@@ -79,7 +79,6 @@ let w1 = 0
 let w0 = 0
 
 * Sweep the 64 codes on the resistor copy
-let code = 0
 while code < 64
   let w5 = bitof(code, 5)*vsupply
   let w4 = bitof(code, 4)*vsupply

@@ -35,28 +35,18 @@ xdut VDD VDD_CORE 0 en trim5 trim4 trim3 trim2 trim1 trim0 clk clk_core busro
 
 .control
 save v(clk)
+define bitof(codeval, bitpos) floor(codeval/(2^bitpos)) - 2*floor(codeval/(2^(bitpos+1)))
 let half = vsupply/2
 let vc = vcoresupply
 
 * Run each code from enable
 foreach code 24 0 63
-  let rest = $code
-  let b5 = floor(rest/32)
-  let rest = rest - 32*b5
-  let b4 = floor(rest/16)
-  let rest = rest - 16*b4
-  let b3 = floor(rest/8)
-  let rest = rest - 8*b3
-  let b2 = floor(rest/4)
-  let rest = rest - 4*b2
-  let b1 = floor(rest/2)
-  let b0 = rest - 2*b1
-  let v5 = b5*vc
-  let v4 = b4*vc
-  let v3 = b3*vc
-  let v2 = b2*vc
-  let v1 = b1*vc
-  let v0 = b0*vc
+  let v5 = bitof($code, 5)*vc
+  let v4 = bitof($code, 4)*vc
+  let v3 = bitof($code, 3)*vc
+  let v2 = bitof($code, 2)*vc
+  let v1 = bitof($code, 1)*vc
+  let v0 = bitof($code, 0)*vc
   alter vt5 dc=$&v5
   alter vt4 dc=$&v4
   alter vt3 dc=$&v3
