@@ -1,7 +1,10 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and its fix. Figures are from the schematic.
+Each entry gives what failed, its cause and its fix. Figures are from the schematic. Where
+no run is named, a figure comes from the whole run ``signoff run signoff/busro.toml``. Block
+figures come from ``signoff sim benches/checks/checks.toml BENCH --corner CORNER --samples 0``
+with the bench named beside them.
 
 Whole-circuit operating point
   A DC operating point of the whole oscillator at full supply ends in NaN. Cause: the
@@ -12,7 +15,7 @@ Time step at the comparator trips
   With method=gear, and with plain trapezoidal steps at reltol=1e-4, ngspice stops with
   "timestep too small" (node vdd) at a comparator trip. A 100 pF decap, rshunt, gmin and
   maxord=2 did not help, and a 1 ns step limit passes at five times the CPU time. A dump
-  of every node at the abort (osc bench at tt, 10.55 us) shows no node outside the rails
+  of every node at the abort (osc bench at tt with the first-cut comparators, 10.55 us) shows no node outside the rails
   near the trip, only comp_l's gain stage (xa, y) mid-transition. The run without trtol=1
   had used 141 s of CPU when it stopped halfway, against 163 s for the whole run with it, so
   the option costs little. Cause not found. Stand-in: trtol=1 in the sign-off options.
@@ -23,16 +26,18 @@ Leaker node in level_up
   only by their channels and swung from +2.2 V to -11 V on the 0.2 us supply ramp. Fix: one
   0.3u/60u leaker from VDD to x with no inner node, and 74 fF of MIM from x to VDD, since
   without it gate coupling flipped the latch on a fast ramp (out_h to 2.46 V at ff_cold).
-  The trim bench now runs to its end at ss_hot and ss_cold, and out_h stays below 0.11 V on
+  The trim bench now runs to its end at every corner, and out_h stays below 0.11 V on
   every ramp of the levelup bench at all four corners. Edges are about twice as slow
-  (enable delay 103 ns at tt, 166 ns at ss_cold).
+  (enable delay 103 ns at tt, 166 ns at ss_cold, levelup bench).
 
 Supply current with en low
-  The osc bench read 3.44 uA at tt with en low. Cause: the bench read it from 0.5 to
+  The osc bench read 3.44 uA at tt with en low (``signoff sim signoff/busro.toml osc
+  --corner tt`` before the fix). Cause: the bench read it from 0.5 to
   0.95 us, while the disabled ladder's tap filters were still charging to VDD through the
-  ladder after the 0.2 us supply ramp. A transient with en held low, one ammeter per block,
-  read 0.10 uA after 15 us, nearly all of it in the level shifters' leakers. Fix: enable at
-  3 us and read the off current from 2.5 to 2.95 us (0.16 uA at tt).
+  ladder after the 0.2 us supply ramp. A scratch transient of the first-cut blocks with en
+  held low and one ammeter per block, not kept in the project, read 0.10 uA after 15 us,
+  nearly all of it in the level shifters' leakers. Fix: enable at 3 us and read the off
+  current from 2.5 to 2.95 us (0.37 uA at tt, 0.58 uA at ff_cold).
 
 Window of the osc bench
   The osc bench measured from the 5th to the 15th rising edge of clk in 20 us, so the 15th
@@ -46,7 +51,7 @@ Code choice of the temp bench
   trim resistor copy took its bit inverters' supply from the oscillator's VDD, which is
   0 V in the operating point before the supply ramp, so no bypass switch closed and every
   code gave the same current. Fix: the copy has its own steady source. At tt the bench
-  chooses code 19, measures 1.0046 MHz at 27 C and 0.64 % drift.
+  chooses code 20, measures 0.996 MHz at 27 C and 0.56 % drift.
 
 Hand copies in the small benches
   loop, refstart and bufloop carried their own copies of the mirror and switch devices,
