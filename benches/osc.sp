@@ -31,7 +31,7 @@ ccore clk_core 0 50f
 xdut VDD VDD_CORE 0 en trim5 trim4 trim3 trim2 trim1 trim0 clk clk_core busro
 
 .control
-save v(clk) v(xdut.tri) v(xdut.dummy) i(vsup) v(xdut.xcore.pcm) v(xdut.xcore.pcd) v(xdut.xcore.ncm) v(xdut.xcore.ncd) v(VDD)
+save v(clk) v(xdut.tri) v(xdut.dummy) i(vsup) v(xdut.xcore.pcm) v(xdut.xcore.ncm) v(VDD)
 tran 1n 16.5u 0 5n
 let half = vsupply/2
 
@@ -61,21 +61,13 @@ meas tran q_sup integ i(vsup) from=t_a to=t_b
 let idd_ua = -q_sup/(t_b - t_a)*1e6
 echo "idd_ua = $&idd_ua"
 
-* Cascode headroom through the edges
-let vds_pc = v(xdut.xcore.pcm) - v(xdut.xcore.pcd)
-let vds_nc = v(xdut.xcore.ncd) - v(xdut.xcore.ncm)
+* Mirror headroom through the edges
 let vds_pm = v(VDD) - v(xdut.xcore.pcm)
 let vds_nm = v(xdut.xcore.ncm)
-meas tran vds_pc_min min vds_pc from=t_a to=t_b
-meas tran vds_nc_min min vds_nc from=t_a to=t_b
 meas tran vds_pm_min min vds_pm from=t_a to=t_b
 meas tran vds_nm_min min vds_nm from=t_a to=t_b
-let cas_p_mv = vds_pc_min*1e3
-let cas_n_mv = vds_nc_min*1e3
 let mir_p_mv = vds_pm_min*1e3
 let mir_n_mv = vds_nm_min*1e3
-echo "cas_p_mv = $&cas_p_mv"
-echo "cas_n_mv = $&cas_n_mv"
 echo "mir_p_mv = $&mir_p_mv"
 echo "mir_n_mv = $&mir_n_mv"
 
