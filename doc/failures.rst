@@ -59,6 +59,22 @@ Hand copies in the small benches
   instantiate core and buffer from circuits/ with tri held at VDD/2, and bufloop takes its
   currents from the real reference at codes 24 and 0.
 
+Step at each turning point
+  tri stepped by about 37 mV toward the middle at every turning point (spike_mv 39.3 at
+  tt, 56.4 at ff_cold), and each half period ran about 2 % short. Each steering pair sat
+  below one shared cascode, so while php and phpb overlapped low (and phn and phnb high)
+  the two switches joined tri to dummy through that node, and tri discharged into the
+  buffer's node for the length of the overlap. The node's own charge was not the cause:
+  scratch runs of the osc bench at tt, one change at a time, gave 39.6 mV with every
+  junction on pcd and ncd removed and 56.1 mV with 110 fF added to each. Fix: each pair
+  sits at its mirror drain and feeds one cascode on each path, so tri and dummy never
+  share a node, and replica switches keep the feed leg and the NMOS diode at the copies'
+  drain voltages. That left 5.0 mV at tt and 5.6 mV at ff_cold, a flat top of about
+  1.3 ns while the idle path's source node refills from the mirror. Cascode units of
+  5u/0.5u (PMOS) and 6u/0.6u (NMOS) instead of 10u/1u and half-size switches bring it to
+  3.5 mV at tt and 4.0 mV at ff_cold (scratch runs of the osc bench). The integrator shrinks
+  from 36 to 35.5 um a side, to keep f(0) above 1 MHz at ss_hot without the step's 2 %.
+
 Results lost between analyses
   The new bufloop bench failed with 'RHS "idx + 1" invalid'. Cause: each ngspice analysis
   opens a new plot, and a vector first made after an analysis is gone after the next one.
