@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/busro.toml
 CORNER ?= tt
 
-.PHONY: all venv build main test signoff sim checks clean
+.PHONY: all venv build main test signoff sim checks layout clean
 
 all: build test
 
@@ -13,7 +13,7 @@ all: build test
 venv: $(VENV)/.done
 $(VENV)/.done:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --no-cache-dir numpy scipy pytest matplotlib
+	$(VENV)/bin/pip install -q --no-cache-dir numpy scipy pytest matplotlib gdstk
 	touch $@
 
 # Everything the sign-off run reads is source at this stage
@@ -42,6 +42,10 @@ checks: venv
 	signoff sim $(CHECKS) copy --corner $(CORNER) --out build/checks/copy
 	signoff sim $(CHECKS) rstep --corner $(CORNER) --out build/checks/rstep
 	signoff sim $(CHECKS) levelup --corner $(CORNER) --out build/checks/levelup
+
+# Drawn core
+layout: venv
+	$(VENV)/bin/python layout/core.py build/gds/core.gds
 
 clean:
 	rm -rf build

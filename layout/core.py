@@ -1,0 +1,328 @@
+"""Steering core layout"""
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+ACTIV, GATPOLY, CONT, NWELL, PSD, TGO, MIM, VMIM = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0), (44, 0), (36, 0), (129, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: ((19, 0), 0.19), 2: ((29, 0), 0.19), 3: ((49, 0), 0.19), 4: ((66, 0), 0.19), 5: ((125, 0), 0.42)}
+LABEL = 25
+
+GRID = 0.005
+SD = 0.6
+CUT, CUT_SPACE = 0.16, 0.2
+WIRE = 0.3
+
+cell = gdstk.Cell("core")
+
+
+def box(layer, x0, y0, x1, y1):
+    def snap(value):
+        return round(value / GRID) * GRID
+
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def cuts(x0, y0, x1, y1):
+    """One row or column of contacts, centred in the box."""
+    horizontal = x1 - x0 > y1 - y0
+    length = (x1 - x0) if horizontal else (y1 - y0)
+    count = int((length - CUT) / (CUT + CUT_SPACE) + 1e-6) + 1
+    start = (length - count * CUT - (count - 1) * CUT_SPACE) / 2 + CUT / 2
+    for n in range(count):
+        along = start + n * (CUT + CUT_SPACE)
+        if horizontal:
+            square(CONT, x0 + along, (y0 + y1) / 2, CUT)
+        else:
+            square(CONT, (x0 + x1) / 2, y0 + along, CUT)
+
+
+def stack(x, y, low, high):
+    """Vias from metal low up to metal high, with pads on the metals between."""
+    for level in range(low, high):
+        layer, size = VIA[level]
+        square(layer, x, y, size)
+        if level > low:
+            square(METAL[level], x, y, 0.4)
+
+
+def wire(level, points, width=WIRE):
+    half = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        box(METAL[level], min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+
+def column(x, stops):
+    """Metal3 run through the given heights, with vias down to the metal named at each stop."""
+    for y, level in stops:
+        stack(x, y, level, 3)
+    wire(3, [(x, min(y for y, _ in stops)), (x, max(y for y, _ in stops))])
+
+
+def label(net, level, x, y):
+    cell.add(gdstk.Label(net, (round(x, 3), round(y, 3)), layer=METAL[level][0], texttype=LABEL))
+
+
+def mos(x0, yb, width, length, gates, head="top", tied=(), head_y=None, bare=False):
+    """Fingers on one diffusion, with gate contacts in a line above or below it.
+
+    Returns the strip centres, the gate centres and the height of the gate contact line.
+    """
+    fingers = len(gates)
+    top = yb + width
+    box(ACTIV, x0, yb, x0 + fingers * length + (fingers + 1) * SD, top)
+    strips = [x0 + SD / 2 + n * (SD + length) for n in range(fingers + 1)]
+    lefts = [x0 + SD + n * (SD + length) for n in range(fingers)]
+    for x in strips:
+        cuts(x - 0.08, yb + 0.2, x + 0.08, top - 0.2)
+        box(METAL[1], x - 0.18, yb + 0.15, x + 0.18, top - 0.15)
+    if head_y is None:
+        head_y = top + 0.33 if head == "top" else yb - 0.33
+
+    # Draw the gates and their contacts
+    for left in lefts:
+        if head == "top":
+            box(GATPOLY, left, yb - 0.18, left + length, head_y + 0.27)
+        else:
+            box(GATPOLY, left, head_y - 0.27, left + length, top + 0.18)
+        if not bare:
+            cuts(left + 0.07, head_y - 0.08, left + length - 0.07, head_y + 0.08)
+
+    # Join neighbouring gates of one net
+    n = 0
+    while n < fingers and not bare:
+        m = n
+        while m + 1 < fingers and gates[m + 1] == gates[n]:
+            m += 1
+        box(METAL[1], lefts[n], head_y - 0.18, lefts[m] + length, head_y + 0.18)
+        n = m + 1
+
+    # Tie dummy gates to their outer strip
+    for n in tied:
+        outer = strips[0] if n == 0 else strips[-1]
+        if not bare:
+            box(METAL[1], min(outer - 0.18, lefts[n]), head_y - 0.18, max(outer + 0.18, lefts[n] + length), head_y + 0.18)
+        box(METAL[1], outer - 0.18, min(head_y, yb + 0.15), outer + 0.18, max(head_y, top - 0.15))
+    return strips, [left + length / 2 for left in lefts], head_y
+
+
+def ring(x0, y0, x1, y1, implant=None):
+    """Tie ring of 0.6 um diffusion, contacted and covered in Metal1 all round."""
+    for a, b, c, d in ((x0, y0, x1, y0 + SD), (x0, y1 - SD, x1, y1), (x0, y0, x0 + SD, y1), (x1 - SD, y0, x1, y1)):
+        box(ACTIV, a, b, c, d)
+        box(METAL[1], a + 0.1, b + 0.1, c - 0.1, d - 0.1)
+        if implant:
+            box(implant, a - 0.1, b - 0.1, c + 0.1, d + 0.1)
+    cuts(x0 + 0.2, y0 + 0.22, x1 - 0.2, y0 + 0.38)
+    cuts(x0 + 0.2, y1 - 0.38, x1 - 0.2, y1 - 0.22)
+    cuts(x0 + 0.22, y0 + 0.8, x0 + 0.38, y1 - 0.8)
+    cuts(x1 - 0.38, y0 + 0.8, x1 - 0.22, y1 - 0.8)
+
+
+def mim(x0, y0, side):
+    """cap_cmim with its bottom plate on Metal5 and a Vmim array up to TopMetal1."""
+    box(MIM, x0, y0, x0 + side, y0 + side)
+    box(METAL[5], x0 - 0.6, y0 - 0.6, x0 + side + 0.6, y0 + side + 0.6)
+    pitch, size = 1.26, 0.42
+    count = int((side - 1.2 - size) / pitch) + 1
+    margin = (side - (count - 1) * pitch - size) / 2
+    for i in range(count):
+        for j in range(count):
+            x, y = x0 + margin + i * pitch, y0 + margin + j * pitch
+            box(VMIM, x, y, x + size, y + size)
+    box(METAL[6], x0 + margin - 0.42, y0 + margin - 0.42, x0 + side - margin + 0.42, y0 + side - margin + 0.42)
+
+
+# Set the row heights from the top of the well tie down
+RING_TOP = 0.0
+PM_TOP = RING_TOP - SD - 0.8
+PM_B = PM_TOP - 10
+PS_TOP = PM_B - 1.6
+PS_B = PS_TOP - 4
+PC_TOP = PS_B - 2.0
+PC_B = PC_TOP - 10
+NTAP_B = PC_B - 0.8 - SD
+WELL_B = NTAP_B - 0.62
+PTAP_T = WELL_B - 1.0
+NC_TOP = PTAP_T - SD - 0.8
+NC_B = NC_TOP - 10
+NS_TOP = NC_B - 2.0
+NS_B = NS_TOP - 2
+NM1_TOP = NS_B - 1.2
+NM1_B = NM1_TOP - 10
+NM2_TOP = NM1_B - 0.8
+NM2_B = NM2_TOP - 10
+PTAP_B = NM2_B - 0.8 - SD
+EDGE = 15.5
+SIDE = EDGE - 0.3
+TRI_Y = (NTAP_B + PTAP_T) / 2
+
+# Draw ties, well, implant and thick oxide
+ring(-EDGE, NTAP_B, EDGE, RING_TOP)
+ring(-EDGE, PTAP_B, EDGE, PTAP_T, PSD)
+box(NWELL, -EDGE - 0.62, WELL_B, EDGE + 0.62, RING_TOP + 0.62)
+box(PSD, -13.7, PC_B - 0.4, 13.7, PM_TOP + 0.4)
+box(TGO, -EDGE - 1.0, PTAP_B - 0.5, EDGE + 1.0, RING_TOP + 1.0)
+
+# Draw the PMOS copies
+copies = ["VDD", "VDD", "pcm", "VDD", "pfm", "VDD", "pfm", "VDD", "pcm", "VDD", "VDD"]
+strips, _, pm_head = mos(-13.3, PM_B, 10, 2, ["VDD"] + ["pg"] * 8 + ["VDD"], "bottom", tied=(0, 9))
+for x, net in zip(strips, copies):
+    if net == "VDD":
+        box(METAL[1], x - 0.18, PM_TOP - 0.2, x + 0.18, RING_TOP - 0.1)
+wire(2, [(-8.0, PM_B + 1), (8.0, PM_B + 1)])
+wire(2, [(-6.9, PM_B + 2), (2.8, PM_B + 2)])
+for x, net in zip(strips, copies):
+    if net != "VDD":
+        stack(x, PM_B + (1 if net == "pcm" else 2), 1, 2)
+label("pg", 1, 0, pm_head)
+
+# Draw the PMOS switches and the enable PMOS
+_, gates, ps_head = mos(-1.4, PS_B, 4, 0.5, ["php", "phpb"], "bottom")
+label("php", 1, gates[0], ps_head)
+label("phpb", 1, gates[1], ps_head)
+mos(-7.0, PS_B, 4, 0.5, ["VSS"], "bottom")
+mos(8.0, PS_B, 1, 0.5, ["en_h"], "bottom")
+
+# Connect the mirror drains to the switches
+column(0, [(PS_TOP - 0.6, 1), (PM_B + 1, 2)])
+column(-6.7, [(PS_TOP - 0.6, 1), (PM_B + 2, 2)])
+
+# Tie the replica gate and the enable source
+stack(-6.15, ps_head, 1, 2)
+wire(2, [(-6.15, ps_head), (-14.5, ps_head)])
+column(-14.5, [(PTAP_T - 0.3, 1), (ps_head, 2)])
+stack(9.4, PS_B + 0.5, 1, 2)
+wire(2, [(9.4, PS_B + 0.5), (SIDE, PS_B + 0.5)])
+stack(SIDE, PS_B + 0.5, 1, 2)
+
+
+def cascodes(yb, gate, head, nets, tracks):
+    """Four groups of cascodes, the feed halves at both ends and tri beside dummy."""
+    for x0, fingers, (source, drain) in zip((-12.0, -7.6, 0.6, 8.2), (2, 4, 4, 2), nets):
+        names = [source if n % 2 == 0 else drain for n in range(fingers + 1)]
+        strips, _, head_y = mos(x0, yb, 10, 1, [gate] * fingers, head)
+        for x, net in zip(strips, names):
+            stack(x, yb + tracks[net], 1, 2)
+    box(METAL[1], -11.4, head_y - 0.18, 11.4, head_y + 0.18)
+    label(gate, 1, 0, head_y)
+
+    # Run the tracks along the row
+    source = nets[1][0], nets[2][0]
+    wire(2, [(-7.5, yb + tracks[source[0]]), (-0.7, yb + tracks[source[0]])])
+    wire(2, [(0.7, yb + tracks[source[1]]), (7.5, yb + tracks[source[1]])])
+    wire(2, [(-11.9, yb + tracks[nets[0][0]]), (11.9, yb + tracks[nets[0][0]])])
+    wire(2, [(-10.3, yb + tracks["ngd"]), (10.3, yb + tracks["ngd"])])
+    wire(2, [(-5.9, yb + tracks["tri"]), (-2.3, yb + tracks["tri"])])
+    wire(2, [(2.3, yb + tracks["dummy"]), (5.9, yb + tracks["dummy"])])
+
+
+# Draw the cascode rows
+pc_tracks = {"pst": 9, "psd": 9, "pfs": 8, "ngd": 2, "tri": 1, "dummy": 1}
+cascodes(PC_B, "pcas", "top", [("pfs", "ngd"), ("pst", "tri"), ("psd", "dummy"), ("pfs", "ngd")], pc_tracks)
+nc_tracks = {"nst": 1, "nsd": 1, "nfs": 2, "ngd": 8, "tri": 9, "dummy": 9}
+cascodes(NC_B, "ncas", "bottom", [("nfs", "ngd"), ("nst", "tri"), ("nsd", "dummy"), ("nfs", "ngd")], nc_tracks)
+
+# Connect the PMOS switches to their cascodes
+column(-1.1, [(PS_B + 0.6, 1), (PC_B + 9, 2)])
+column(1.1, [(PS_B + 0.6, 1), (PC_B + 9, 2)])
+column(-5.6, [(PS_B + 0.6, 1), (PC_B + 8, 2)])
+
+# Draw the NMOS switches, reset switch and enable NMOS
+_, gates, ns_head = mos(-1.5, NS_B, 2, 0.6, ["phn", "phnb"], "top")
+label("phn", 1, gates[0], ns_head)
+label("phnb", 1, gates[1], ns_head)
+mos(5.3, NS_B, 2, 0.6, ["VDD"], "top")
+_, _, reset_head = mos(-5.6, NS_B, 1, 0.6, ["enb"], "bottom")
+mos(8.0, NS_B + 1, 1, 0.6, ["en_h"], "top")
+
+# Connect the NMOS switches to their cascodes
+column(-1.2, [(NS_TOP - 0.5, 1), (NC_B + 1, 2)])
+column(1.2, [(NS_TOP - 0.5, 1), (NC_B + 1, 2)])
+column(5.6, [(NS_TOP - 0.5, 1), (NC_B + 2, 2)])
+
+# Tie the replica gate and the NMOS sources
+stack(6.2, ns_head, 1, 2)
+wire(2, [(6.2, ns_head), (6.2, NS_TOP + 1.0), (14.5, NS_TOP + 1.0)])
+column(14.5, [(NTAP_B + 0.3, 1), (NS_TOP + 1.0, 2)])
+for x, y, side in ((-5.3, NS_B + 0.5, -SIDE), (9.5, NS_B + 1.5, SIDE)):
+    stack(x, y, 1, 2)
+    wire(2, [(x, y), (side, y)])
+    stack(side, y, 1, 2)
+
+# Connect the enable inverter and the reset gate
+column(8.3, [(PS_B + 0.5, 1), (NS_B + 1.5, 1), (reset_head, 2)])
+wire(2, [(8.3, reset_head), (-4.7, reset_head)])
+stack(-4.7, reset_head, 1, 2)
+column(8.9, [(ps_head, 1), (ns_head, 1)])
+label("en_h", 3, 8.9, (PS_B + NS_TOP) / 2)
+
+# Draw the NMOS mirror rows
+# The two rows are cross-coupled for a common centroid and share one line of
+# gate contacts between them, so each gate poly runs unbroken through both rows.
+mid = (NM1_B + NM2_TOP) / 2
+for yb, names, head in ((NM1_B, ["VSS", "VSS", "nfm", "VSS", "ncm", "VSS", "VSS"], "bottom"),
+                        (NM2_B, ["VSS", "VSS", "ncm", "VSS", "nfm", "VSS", "VSS"], "top")):
+    strips, _, _ = mos(-14.1, yb, 10, 4, ["VSS"] + ["ngd"] * 4 + ["VSS"], head, tied=(0, 5), head_y=mid,
+                       bare=head == "top")
+    for x, net in zip(strips, names):
+        if net == "VSS" and head == "top":
+            box(METAL[1], x - 0.18, PTAP_B + 0.1, x + 0.18, yb + 0.2)
+        elif net != "VSS":
+            stack(x, yb + {(NM1_B, "ncm"): 1, (NM1_B, "nfm"): 2, (NM2_B, "ncm"): 9, (NM2_B, "nfm"): 8}[yb, net], 1, 2)
+
+# Run the mirror rows' tracks
+wire(2, [(-SIDE, NM1_B + 9), (SIDE, NM1_B + 9)])
+for x in (-13.8, -9.2, 0, 9.2, 13.8, -SIDE, SIDE):
+    stack(x, NM1_B + 9, 1, 2)
+wire(2, [(-0.2, NM1_B + 1), (4.8, NM1_B + 1)])
+wire(2, [(-4.8, NM1_B + 2), (7.0, NM1_B + 2)])
+wire(2, [(-4.8, NM2_B + 9), (0.2, NM2_B + 9)])
+wire(2, [(4.4, NM2_B + 8), (7.0, NM2_B + 8)])
+
+# Connect the mirror drains to the NMOS switches
+column(0, [(NS_B + 0.5, 1), (NM1_B + 1, 2), (NM2_B + 9, 2)])
+column(6.8, [(NS_B + 0.5, 1), (NM1_B + 2, 2), (NM2_B + 8, 2)])
+
+# Connect the mirror gates to the diode cascode drains
+column(-8.0, [(PC_B + 2, 2), (NC_B + 8, 2), (mid, 1)])
+
+# Route tri and dummy alike
+# tri alone goes on to the reset switch below and to the integrator on the left.
+column(-4.1, [(PC_B + 1, 2), (NC_B + 9, 2), (NS_B + 0.5, 1)])
+column(4.1, [(PC_B + 1, 2), (NC_B + 9, 2)])
+for x in (-4.1, 4.1):
+    stack(x, TRI_Y, 3, 4)
+    wire(4, [(x, TRI_Y), (16.4 if x > 0 else -16.4, TRI_Y)], 0.4)
+label("dummy", 4, 16.2, TRI_Y)
+
+# Draw the integrator beside the cascodes
+CAP = 35.5
+mim(-18.2 - CAP, TRI_Y - CAP / 2, CAP)
+box(METAL[5], -16.9, TRI_Y - 0.5, -15.9, TRI_Y + 0.5)
+stack(-16.4, TRI_Y, 4, 6)
+box(METAL[6], -19.5, TRI_Y - 0.9, -15.6, TRI_Y + 0.9)
+label("tri", 6, -16.4, TRI_Y)
+
+# Tie the bottom plate to the substrate ring
+box(METAL[5], -17.6, NS_B - 1.5, -14.9, NS_B - 0.5)
+stack(-SIDE, NS_B - 1.0, 1, 5)
+
+# Label the supplies on their rings
+label("VDD", 1, 0, RING_TOP - 0.3)
+label("VSS", 1, 0, PTAP_B + 0.3)
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(str(target))
+    print(f"layout: wrote {target}")
