@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/busro.toml
 CORNER ?= tt
 
-.PHONY: all venv build main test signoff sim checks layout clean
+.PHONY: all venv build main test signoff sim checks layout layout-plot clean
 
 all: build test
 
@@ -43,9 +43,12 @@ checks: venv
 	signoff sim $(CHECKS) rstep --corner $(CORNER) --out build/checks/rstep
 	signoff sim $(CHECKS) levelup --corner $(CORNER) --out build/checks/levelup
 
-# Drawn core
+# Drawn core and its plot
 layout: venv
 	$(VENV)/bin/python layout/core.py build/gds/core.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build
