@@ -1,5 +1,6 @@
 # Busro
 PYTHON ?= /usr/bin/python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/busro.toml
@@ -16,29 +17,29 @@ $(VENV)/.done:
 	$(VENV)/bin/pip install -q --no-cache-dir numpy scipy pytest matplotlib gdstk
 	touch $@
 
-# Everything the sign-off run reads is source at this stage
-build: venv
-	@echo "build: circuits and benches are plain SPICE, nothing to compile"
+# The drawn core is the only built input of the sign-off runs
+build: venv layout
 
 # Whole oscillator at typical, with a plot of clk and the triangle
-main: venv
+main: build
 	signoff sim $(CONFIG) osc --corner $(CORNER) --samples 0 --out build/main
 	python3 scripts/plot_osc.py build/main/spec/osc/$(CORNER)/tri.txt build/plots/osc_$(CORNER).png
 
 # One bench at one corner: make sim BENCH=trim CORNER=ss_hot
-sim: venv
+sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)_$(CORNER)
 
 # Tests of the measurement scripts
 test: venv
 	python3 -m pytest -v tests
 
-signoff: venv
+signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/busro_core.toml
 
 # Design checks outside the rows: copy ratio over supply, rtop step, level shifter
 CHECKS := benches/checks/checks.toml
-checks: venv
+checks: build
 	signoff sim $(CHECKS) copy --corner $(CORNER) --out build/checks/copy
 	signoff sim $(CHECKS) rstep --corner $(CORNER) --out build/checks/rstep
 	signoff sim $(CHECKS) levelup --corner $(CORNER) --out build/checks/levelup
