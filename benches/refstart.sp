@@ -60,6 +60,10 @@ set ts_ramp = $&t1u
 set ts_toggle = $&t2u
 
 echo "running the 1 ms ramp"
+
+* Hold the fast chain off, so that its enable edge at 12 us does not fall inside a 1 us step
+alter @vfast[pwl] = [ 0 0 1 0 ]
+alter @vfen[pwl] = [ 0 0 1 0 ]
 tran 100n 1.02m 0 1u
 let vhalf = vecmax(v(vslow))/2
 let errv = abs(v(rtops)-vhalf)/vhalf*100
