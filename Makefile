@@ -43,5 +43,25 @@ checks: venv
 	signoff sim $(CHECKS) rstep --corner $(CORNER) --out build/checks/rstep
 	signoff sim $(CHECKS) levelup --corner $(CORNER) --out build/checks/levelup
 
+# Block benches at the corner crossings that the locked corners leave out
+CROSSINGS := benches/checks/crossings.toml
+CROSS_CORNERS := ss_cold_typ ff_hot_2v7 ss_hot_bcs ss_cold_bcs ff_cold_wcs
+CROSS_BENCHES := osc bufloop refstart latch levelup comp loop
+CROSS_RUNS := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/cross/$(bench)_$(corner)))
+cross_bench = $(firstword $(subst _, ,$(1)))
+cross_corner = $(patsubst $(call cross_bench,$(1))_%,%,$(1))
+
+.PHONY: crossings $(CROSS_RUNS)
+
+# Run three at a time on one core each, longest bench first
+# Other runs go on after a failure (-k), and make still ends in an error if any run failed.
+crossings: venv
+	$(MAKE) -k -j3 --no-print-directory $(CROSS_RUNS)
+
+# Time one bench at one crossing
+$(CROSS_RUNS): build/cross/%: venv
+	@mkdir -p build/cross
+	/usr/bin/time -v -o build/cross/$*.time signoff sim $(CROSSINGS) $(call cross_bench,$*) --corner $(call cross_corner,$*) --samples 0 -j 1 --out $@
+
 clean:
 	rm -rf build
