@@ -14,9 +14,11 @@ CPU time of each run from ``/usr/bin/time -v`` to ``build/cross/BENCH_CORNER.tim
 configuration lives outside ``signoff/``, so CI never runs it. The target goes on after a
 failed run and ends in an error if any run failed.
 
-Every figure on this page is from the schematic and comes from the run folder
-``build/cross/BENCH_CORNER`` of one ``make crossings`` (35 runs, 21.5 minutes of wall time
-on the 8 shared cores, 3866 s of user CPU in all). Each folder holds ``spec/table.md``,
+Every figure on this page comes from the run folder ``build/cross/BENCH_CORNER`` of one
+``make crossings`` at commit 6f37b73 (35 runs, 29.6 minutes of wall time on 8 cores shared
+with a whole sign-off run, 3920 s of user CPU in all). The core is simulated from its
+extracted layout in osc, loop, bufloop and refstart, and every other block from its
+schematic. Each folder holds ``spec/table.md``,
 ``spec/values.csv`` and the deck, ``run.log`` and ``post.log`` of every simulation.
 
 Corners
@@ -39,7 +41,7 @@ Benches
 
 Each block is run by the shortest bench that exercises it. The latch bench drives the
 driver into 1 pF and level_down into 50 fF, so it covers both in less CPU time than the
-osc bench (150 to 160 s against 274 to 506 s). The core is the mirror load of loop, refstart and bufloop, but only
+osc bench. The core is the mirror load of loop, refstart and bufloop, but only
 the osc bench charges its integrator between the thresholds, and it is run for the core
 and for the rows duty and first_cycle. The osc bench runs twice at each corner, once at
 the corner and once at 3.3 V and 27 C for the supply current rows, and its CPU time
@@ -48,13 +50,13 @@ covers both transients.
 ========= ============================================================= ============ ==========
 Bench     Blocks exercised                                              Slowest run  User CPU
 ========= ============================================================= ============ ==========
-loop      ladder, reference, trim_res, bias (core and buffer as load)   ff_hot_2v7   5 s
-refstart  the same chain after supply ramps and an enable toggle        ff_cold_wcs  50 s
-bufloop   buffer, inside the reference chain and core                   ss_cold_bcs  98 s
-comp      comp_h, comp_l                                                ss_cold_typ  56 s
-latch     latch, driver, level_down, level_up                           ff_cold_wcs  160 s
-levelup   level_up                                                      ff_hot_2v7   48 s
-osc       the whole oscillator, the only bench that runs the core       ss_cold_bcs  506 s
+loop      ladder, reference, trim_res, bias (core and buffer as load)   ss_cold_bcs  9 s
+refstart  the same chain after supply ramps and an enable toggle        ff_cold_wcs  52 s
+bufloop   buffer, inside the reference chain and core                   ss_cold_typ  119 s
+comp      comp_h, comp_l                                                ss_cold_typ  78 s
+latch     latch, driver, level_down, level_up                           ff_cold_wcs  213 s
+levelup   level_up                                                      ss_hot_bcs   77 s
+osc       the whole oscillator, the only bench that runs the core       ss_cold_bcs  358 s
 ========= ============================================================= ============ ==========
 
 The trim, supply, temp, ramp and jitter benches are not run at the crossings. The rows
@@ -64,8 +66,7 @@ here.
 Results on the rows
 -------------------
 
-Every binding row is met at every crossing. The stretch row spike is missed at both
-crossings with bcs passives.
+Every binding row is met at every crossing, and so is the stretch row spike.
 
 .. list-table::
    :header-rows: 1
@@ -79,46 +80,46 @@ crossings with bcs passives.
      - ff_cold_wcs
    * - duty (osc.duty_pct)
      - 48 to 52 %
-     - 50.00
      - 50.02
-     - 50.03
-     - 50.00
-     - 49.99
+     - 50.04
+     - 50.06
+     - 50.02
+     - 50.01
    * - first_cycle (osc.t_first_us)
      - at most 10 us
-     - 1.84
-     - 1.89
+     - 1.93
+     - 1.92
      - 1.69
-     - 1.54
-     - 2.04
+     - 1.57
+     - 2.16
    * - supply_current at 3.3 V and 27 C (osc.idd_ua)
      - at most 125 uA, stretch 80 uA
      - 63.8
      - 67.4
-     - 72.9
-     - 72.9
+     - 72.8
+     - 72.8
      - 60.0
    * - spike (osc.spike_mv)
      - stretch, at most 5 mV
-     - 4.43
-     - 4.90
-     - 6.12 (missed)
-     - 5.18 (missed)
-     - 4.02
+     - 3.01
+     - 3.37
+     - 4.22
+     - 3.71
+     - 2.66
    * - loop_pm (loop.pm_deg)
      - at least 55 deg
-     - 78.9
-     - 77.4
-     - 76.9
-     - 77.5
-     - 78.9
+     - 79.0
+     - 77.6
+     - 77.1
+     - 77.7
+     - 79.0
    * - buffer_pm (bufloop.pm_deg)
      - at least 55 deg
-     - 65.7
-     - 71.2
-     - 67.9
-     - 64.5
-     - 70.8
+     - 65.9
+     - 71.3
+     - 68.1
+     - 64.8
+     - 70.9
    * - reference_start (refstart.err_pct)
      - at most 2 %
      - 0.022
@@ -147,39 +148,39 @@ after reset.
      - ff_cold_wcs
    * - f at code 24, MHz (osc.f_mhz)
      - window of row main, 0.75 to 1.25
-     - 0.957
-     - 0.954
-     - 1.169
-     - 1.184
-     - 0.801
+     - 0.965
+     - 0.963
+     - 1.180
+     - 1.195
+     - 0.806
    * - f at 3.3 V and 27 C, MHz (osc.f_mhz)
      - window of row main, 0.75 to 1.25
-     - 0.964
-     - 0.968
-     - 1.191
-     - 1.191
-     - 0.799
+     - 0.971
+     - 0.976
+     - 1.201
+     - 1.201
+     - 0.805
    * - supply current at the corner, uA (osc.idd_ua)
      -
      - 49.7
      - 54.2
      - 59.2
-     - 56.9
+     - 56.8
      - 66.4
    * - supply current with en low, uA (osc.idd_off_ua)
      - below 1
      - 0.21
-     - 0.17
+     - 0.16
      - 0.12
      - 0.17
-     - 0.75
+     - 0.76
    * - lowest PMOS and NMOS mirror Vds through the edges, mV (osc.mir_p_mv, mir_n_mv)
      -
-     - 201, 233
-     - 263, 270
-     - 267, 291
-     - 209, 243
-     - 247, 245
+     - 218, 225
+     - 288, 261
+     - 276, 270
+     - 225, 236
+     - 281, 251
    * - comparator delays at code 24, ns (comp.td_h_ns, td_l_ns)
      -
      - 4.95, 9.11
@@ -261,28 +262,19 @@ Failures and missed rows
 ------------------------
 
 No run stopped early, no measurement window was missed and no operating point needed the
-transient fallback. The misses are:
+transient fallback. No row is missed. The one figure over its budget is tau at
+ss_cold_typ, 15.6 ns against the 15 ns budgeted at ss_hot, in
+``build/cross/comp_ss_cold_typ`` and ``build/cross/latch_ss_cold_typ``. comp_l is the slow
+side (td_l_ns 9.11, td_l63_ns 11.06, td_sum_ns 14.05). The row supply that tau was
+budgeted for is not run at the crossings, and it is met at every locked corner. tau stands
+in signoff/pending as tau_budget.
 
-- Row spike (stretch) at ss_hot_bcs reads 6.12 mV against 5 mV, in
-  ``build/cross/osc_ss_hot_bcs``. The run ends normally, and its post.log ends with
-  ``spike_mv = 6.1173``.
-- Row spike (stretch) at ss_cold_bcs reads 5.18 mV, in ``build/cross/osc_ss_cold_bcs``
-  (post.log ``spike_mv = 5.1797``). In these runs the spike grows as the integrator
-  capacitance falls from wcs to typ to bcs, which points to a fixed injected charge, but
-  the cause is not confirmed. The runs at 3.3 V and 27 C print 6.28 mV
-  (ss with bcs), 5.20 mV (ss_cold_typ) and 5.01 mV (ff_hot_2v7), but the row is not held
-  at that condition.
-- tau is 15.6 ns at ss_cold_typ, above the 15 ns budgeted at ss_hot, in
-  ``build/cross/comp_ss_cold_typ`` and ``build/cross/latch_ss_cold_typ``. comp_l is the
-  slow side, and its run.log ends with ``td_l_ns = 9.1069``, ``td_l63_ns = 11.0648`` and
-  ``td_sum_ns = 14.0543``. The row supply that tau was budgeted for is not run at the
-  crossings. The row tau_budget in signoff/pending names only tt and ss_hot.
+An earlier ``make crossings`` at commit cb5a148, before the cascodes and steering switches
+of the core were shortened, missed the stretch row spike at ss_hot_bcs (6.12 mV) and at
+ss_cold_bcs (5.18 mV). The repair is described in doc/failures.rst.
 
 Note that some operating points start with "singular matrix" warnings on nodes inside
-trim_res and then converge by dynamic gmin stepping. This happens in loop at ss_cold_typ
-and ff_cold_wcs and in bufloop at ff_hot_2v7 and ff_cold_wcs, and at ff_cold_wcs the
-first iterations also give r3_cmc vmax warnings. The loop bench
-gives the same warning at the locked ff_cold
-(``signoff sim benches/checks/checks.toml loop --corner ff_cold --samples 0 -j 1 --out build/checks/loop_ff_cold``).
-The osc bench's ninth rising edge comes by 13.84 us at the slowest clock (ff_cold_wcs at
-3.3 V and 27 C, 0.799 MHz), inside the 16.5 us transient.
+trim_res and then converge by dynamic gmin stepping, and at ff_cold_wcs the first
+iterations also give r3_cmc vmax warnings. The loop bench gives the same warning at the
+locked ff_cold. The osc bench's fifth rising edge after enable comes by 8.9 us at the
+slowest clock (ff_cold_wcs, 0.806 MHz), inside the 10.5 us transient.

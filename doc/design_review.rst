@@ -3,7 +3,9 @@ Design review
 
 The cases found in the plan (R1 to R8 and the second review's case 1) and in the first
 cut (C1 to C8), with the run or pending row that covers each now. Figures are from the
-schematic in ``signoff run signoff/busro.toml`` unless another run is named.
+whole run ``signoff run signoff/busro.toml`` at commit 6f37b73, with the core simulated
+from its extracted layout and the other blocks from their schematics, unless another run
+is named.
 
 .. list-table::
    :header-rows: 1
@@ -16,9 +18,9 @@ schematic in ``signoff run signoff/busro.toml`` unless another run is named.
    * - R1
      - Trim range misses f at the slow corners
      - high
-     - C 2.0 pF, R(24) 255 kOhm, R0 0.75 R(24), dR 2.66 kOhm, reset code 24
-     - trim bench, rows untrimmed, trim_up, trim_down at all four corners; f(0) is 1.024 MHz
-       at ss_cold and 1.027 MHz at ss_hot (design check printed by the trim bench)
+     - C 1.89 pF, R(24) 255 kOhm, R0 0.75 R(24), dR 2.66 kOhm, reset code 24
+     - trim bench, rows untrimmed, trim_up, trim_down at all four corners; f(0) is 1.047 MHz
+       at ss_cold and 1.048 MHz at ss_hot (design check printed by the trim bench)
    * - R2
      - Charge copy error and comparator delay over supply
      - high
@@ -45,9 +47,10 @@ schematic in ``signoff run signoff/busro.toml`` unless another run is named.
    * - R6
      - Overlap of the steering phases
      - medium
-     - four phases from the latch
-     - osc bench prints the cascode and mirror Vds minimum through the edges at every corner;
-       spike row (stretch) missed, see C4
+     - four phases from the latch, each steering pair at its mirror drain with a cascode on each path
+     - osc bench prints the mirror Vds minimum through the edges (212 mV worst, ss_cold) and the
+       branch bench of signoff/busro_core.toml the cascode and mirror Vds at VH and VL
+       (387 mV and 214 mV worst); stretch row spike met, see C4
    * - R7
      - Counter wrap, absent clk_ref, stopped clk_core at reset, first window over the ramp
      - high
@@ -70,48 +73,56 @@ schematic in ``signoff run signoff/busro.toml`` unless another run is named.
    * - C1
      - Transients stop with "timestep too small" at the slow corners
      - high
-     - level_up's leaker is one long PMOS with no inner node, plus 74 fF from x to VDD; trtol=1
-       stays because the trip of comp_l still stops the osc bench at tt without it
-     - every oscillator bench runs to its end at all four corners in the whole run; levelup bench
-       in ``make checks``
+     - level_up's leaker is one long PMOS with no inner node, plus 74 fF from x to VDD
+     - every oscillator bench runs to its end at all four corners in the whole run, with no
+       "timestep too small" in any run.log; levelup bench in ``make checks``. trtol=1 and
+       its reason are in signoff/busro.toml
    * - C2
      - The osc bench's window is too short at ss_hot
      - high
-     - five periods from the 4th to the 9th rising edge after enable, sized for 0.75 MHz
-     - osc bench at ss_hot and ss_cold in the whole run
+     - osc takes three periods from the 2nd to the 5th rising edge after enable and ends at
+       10.5 us, sized for 0.75 MHz; trim, supply and temp take two periods from the 2nd to
+       the 4th rising edge and stop at 6.5 us (8 us at code 63, for 0.55 MHz). Every period
+       after the first is settled to within 0.01 ns
+     - osc at ss_hot ends its window at 9.27 us, and trim at code 63 at ss_cold at 7.12 us
    * - C3
      - The temp bench measured drift at code 0
      - high
      - the resistor copy gets its own supply; the bench prints the chosen code, f at 27 C and
        the trim step, and no drift figure when f misses 1 MHz by more than that step
-     - temp bench at all four corners: codes 20, 3, 3 and 42 at tt, ss_hot, ss_cold, ff_cold
+     - temp bench at all four corners: codes 21, 4, 4 and 44 at tt, ss_hot, ss_cold, ff_cold
    * - C4
      - tri steps by 35 to 40 mV at each turning point
      - high
-     - not yet repaired
-     - stretch row spike, 39.3 mV at tt and 56.4 mV at ff_cold; spike_stretch in signoff/pending
+     - each steering pair sits at its mirror drain and feeds one cascode on each path, so tri
+       and dummy never share a node; shorter cascode units and half-size switches shrink the
+       dwell while an idle path refills. doc/turn_tt.png shows a top turning point before and
+       after
+     - stretch row spike met at all four corners: 3.43 mV at tt, 4.04 mV at ff_cold, 2.54 to
+       4.22 mV at the crossings (doc/crossings.rst), against 39.3 mV and 56.4 mV before
    * - C5
      - Benches carry stale copies of circuit devices
      - medium
-     - loop, refstart and bufloop instantiate core and buffer; bufloop takes its currents from the
-       real reference at codes 24 and 0
-     - loop, bufloop and refstart at all four corners; bufloop's operating point still needs the
-       transient fallback in one state at ff_cold (bufloop_op in signoff/pending)
+     - loop, refstart and bufloop instantiate core and buffer; bufloop takes its currents from
+       the real reference at codes 24 and 0; the unused refdc bench with its hand copies is
+       removed
+     - loop, bufloop and refstart at all four corners with no transient fallback note, and
+       every operating point converges on its own
    * - C6
      - Rows that pass still stand in signoff/pending
      - medium
      - signoff/pending is rewritten from the whole run
-     - signoff/pending
+     - signoff/pending holds only the rows of the parts not built yet and tau_budget
    * - C7
      - Supply current with en low read 3.4 uA
      - medium
      - the osc bench read it while the disabled ladder's filters were still charging; it now
        enables at 3 us and reads from 2.5 to 2.95 us
-     - osc bench prints idd_off_ua at every corner: 0.37 uA at tt, 0.58 uA at ff_cold
+     - osc bench prints idd_off_ua at every corner: 0.37 uA at tt, 0.58 uA at ff_cold, 0.76 uA
+       at ff_cold_wcs (doc/crossings.rst)
    * - C8
      - Supply current 80 uA at tt and 93 uA at ff_cold
      - low
      - comparators at 10 uA each (second attempt of case 1 above)
-     - rows supply_current and supply_current_stretch at every corner: 64.8 uA at tt, 76.1 uA
+     - rows supply_current and supply_current_stretch at every corner: 65.2 uA at tt, 76.7 uA
        at ff_cold's process at 3.3 V and 27 C
-

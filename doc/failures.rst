@@ -18,7 +18,10 @@ Time step at the comparator trips
   of every node at the abort (osc bench at tt with the first-cut comparators, 10.55 us) shows no node outside the rails
   near the trip, only comp_l's gain stage (xa, y) mid-transition. The run without trtol=1
   had used 141 s of CPU when it stopped halfway, against 163 s for the whole run with it, so
-  the option costs little. Cause not found. Stand-in: trtol=1 in the sign-off options.
+  the option costs little. Cause not found. Stand-in: trtol=1 in the sign-off options. With
+  the repaired core and the extracted layout, the osc bench at tt still stops without it
+  (6.39 us, node vdd, ``signoff sim`` with trtol removed from a scratch copy of
+  signoff/busro.toml), so it stays.
 
 Leaker node in level_up
   The trim, supply, osc and temp benches stopped with "timestep too small" at ss_hot and
@@ -41,10 +44,13 @@ Supply current with en low
 
 Window of the osc bench
   The osc bench measured from the 5th to the 15th rising edge of clk in 20 us, so the 15th
-  edge fell after the end at ss_hot (0.775 MHz). Fix: five periods from the 4th to the 9th
-  rising edge after enable, which ends by about 15 us at 0.75 MHz, the lowest frequency
-  that the rows allow at the reset code. The trim, supply and temp benches stop after the
-  6th rising edge with the same margin (12 us at code 63, 10 us elsewhere).
+  edge fell after the end at ss_hot (0.775 MHz). Fix: the windows are sized for the
+  lowest clock that the rows allow, 0.75 MHz at the reset code and 0.55 MHz at code 63.
+  Every period after the first one after enable is settled to within 0.01 ns, so osc
+  measures three periods from the 2nd to the 5th rising edge and ends at 10.5 us, and
+  trim, supply and temp measure two periods from the 2nd to the 4th rising edge and stop
+  at 6.5 us (8 us at code 63). This also cuts the CPU time of those benches by more than a
+  third.
 
 Code choice of the temp bench
   The temp bench chose code 0 at every corner, so drift was measured untrimmed. Cause: the
@@ -65,15 +71,25 @@ Step at each turning point
   below one shared cascode, so while php and phpb overlapped low (and phn and phnb high)
   the two switches joined tri to dummy through that node, and tri discharged into the
   buffer's node for the length of the overlap. The node's own charge was not the cause:
-  scratch runs of the osc bench at tt, one change at a time, gave 39.6 mV with every
+  scratch runs of the osc bench's deck at tt (copies of a signoff run folder, run by hand
+  with ngspice, not kept), one change at a time, gave 39.6 mV with every
   junction on pcd and ncd removed and 56.1 mV with 110 fF added to each. Fix: each pair
   sits at its mirror drain and feeds one cascode on each path, so tri and dummy never
   share a node, and replica switches keep the feed leg and the NMOS diode at the copies'
   drain voltages. That left 5.0 mV at tt and 5.6 mV at ff_cold, a flat top of about
   1.3 ns while the idle path's source node refills from the mirror. Cascode units of
   5u/0.5u (PMOS) and 6u/0.6u (NMOS) instead of 10u/1u and half-size switches bring it to
-  3.5 mV at tt and 4.0 mV at ff_cold (scratch runs of the osc bench). The integrator shrinks
-  from 36 to 35.5 um a side, to keep f(0) above 1 MHz at ss_hot without the step's 2 %.
+  3.5 mV at tt and 4.0 mV at ff_cold in the same scratch runs, and to 3.43 mV at tt and
+  4.04 mV at ff_cold in the whole run on the extracted core. The integrator shrinks from
+  36 to 35.5 um a side, to keep f(0) above 1 MHz at ss_hot without the step's 2 %.
+
+Enable edge inside a 1 us step
+  With the extracted core, the refstart bench at tt stopped with "timestep too small" at
+  node xfast.en_h, time 12.003 us (``signoff sim signoff/busro.toml refstart --corner tt``).
+  The schematic ran through. Cause: the 1 ms run of the slowly ramped chain also carried
+  the fast chain, whose enable falls in 10 ns at 12 us, while that run takes steps of up to
+  1 us. The few femtofarads that extraction adds around en_h were enough to stop it there.
+  Fix: the fast chain's supply and enable are held at 0 V for the 1 ms run.
 
 Results lost between analyses
   The new bufloop bench failed with 'RHS "idx + 1" invalid'. Cause: each ngspice analysis

@@ -19,53 +19,71 @@ still while the steering switches change over.
 
 ## Results
 
-Every figure below comes from the schematic, in the whole run
-`signoff run signoff/busro.toml` (SIGNOFF OPEN, 29 minutes on 8 cores). Nothing is drawn or
-extracted yet. Corners are those of signoff/busro.limits.toml: ss_hot and ss_cold at 2.7 V
-with wcs passives, ff_cold at 3.6 V with bcs passives.
+The figures below come from the whole run `signoff run signoff/busro.toml` at commit
+6f37b73 (SIGNOFF OPEN, every binding transistor row met at every corner, only the rows of
+the model, busro_cal and its flow open). The core is simulated from its drawn layout,
+extracted with capacitance only, in every bench that holds it, and the other blocks from
+their schematics. The Source column says which. Corners are those of
+signoff/busro.limits.toml: ss_hot and ss_cold at 2.7 V with wcs passives, ff_cold at 3.6 V
+with bcs passives.
 
-| figure | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| f after a supply ramp, code 24 (ramp) | 0.75 to 1.25 MHz | 0.955 | 0.775 | 0.778 | 1.193 |
-| clk swing into 1 pF (ramp) | at least 90 % | 100.5 | 100.6 | 100.6 | 100.5 |
-| trim range above f(24), code 0 (trim) | at least 25 % | 32.5 | 32.4 | 31.6 | 32.8 |
-| trim range below f(24), code 63 (trim) | at least 25 % | 28.4 | 28.4 | 28.0 | 28.6 |
-| f(0), design check (trim) | at least 1.02 MHz | 1.265 | 1.027 | 1.024 | 1.584 |
-| f change from 2.7 to 3.6 V, code 24 (supply) | at most 1.5 % | 1.16 | 1.14 | 1.10 | 1.21 |
-| code trimmed at 27 C (temp) |  | 20 | 3 | 3 | 42 |
-| f at that code, 27 C (temp) |  | 0.996 | 0.989 | 0.989 | 1.004 |
-| drift from -40 to 105 C at that code (temp) | at most 3 % | 0.56 | 0.36 | 0.36 | 0.87 |
-| duty cycle, code 24 (osc) | 48 to 52 % | 50.23 | 50.21 | 50.30 | 50.25 |
-| first full period after enable (osc) | at most 10 us | 1.82 | 2.42 | 2.26 | 1.39 |
-| supply current (osc, at the corner) |  | 64.8 | 45.9 | 44.0 | 84.1 |
-| supply current at 3.3 V, 27 C (osc) | at most 125 uA, stretch 80 uA | 64.8 | 56.5 | 56.5 | 76.1 |
-| supply current with en low (osc) | below 1 uA | 0.37 | 0.17 | 0.30 | 0.58 |
-| turnover spike on tri (osc) | stretch 5 mV | 39.3 | 23.2 | 25.0 | 56.4 |
-| OTA loop phase margin, codes 0 and 63 (loop) | at least 55 deg | 77.7 | 79.3 | 80.0 | 76.0 |
-| buffer loop phase margin (bufloop) | at least 55 deg | 68.4 | 69.9 | 66.5 | 68.4 |
-| rtop error after ramps and enable (refstart) | at most 2 % | 0.030 | 0.048 | 0.017 | 0.022 |
-| period jitter, estimate from .noise (jitter) | stretch, no limit | 308 ps | 464 ps | 409 ps | 222 ps |
+| figure (bench) | limit | source | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| f after a supply ramp, code 24, MHz (ramp) | 0.75 to 1.25 | extracted core | 0.974 | 0.792 | 0.795 | 1.214 |
+| clk swing into 1 pF, % of VDD (ramp) | at least 90 | extracted core | 100.5 | 100.6 | 100.6 | 100.5 |
+| trim range above f(24), code 0, % (trim) | at least 25 | extracted core | 32.5 | 32.4 | 31.6 | 32.7 |
+| trim range below f(24), code 63, % (trim) | at least 25 | extracted core | 28.4 | 28.4 | 28.0 | 28.5 |
+| f(0), design check, MHz (trim) | above 1.02 | extracted core | 1.290 | 1.048 | 1.047 | 1.611 |
+| f change from 2.7 to 3.6 V, code 24, % (supply) | at most 1.5 | extracted core | 1.04 | 1.06 | 0.98 | 1.06 |
+| code trimmed at 27 C (temp) |  | extracted core | 21 | 4 | 4 | 44 |
+| f at that code, 27 C, MHz (temp) |  | extracted core | 1.005 | 0.997 | 0.997 | 1.004 |
+| drift from -40 to 105 C at that code, % (temp) | at most 3 | extracted core | 0.61 | 0.29 | 0.29 | 0.91 |
+| duty cycle, code 24, % (osc) | 48 to 52 | extracted core | 50.03 | 50.03 | 50.02 | 50.02 |
+| first full period after enable, us (osc) | at most 10 | extracted core | 1.86 | 2.48 | 2.36 | 1.40 |
+| supply current at the corner, uA (osc) |  | extracted core | 65.2 | 46.1 | 44.2 | 84.8 |
+| supply current at 3.3 V, 27 C, uA (osc) | at most 125, stretch 80 | extracted core | 65.2 | 56.8 | 56.8 | 76.7 |
+| supply current with en low, uA (osc) | below 1 | extracted core | 0.37 | 0.17 | 0.30 | 0.58 |
+| turnover spike on tri, mV (osc) | stretch 5 | extracted core | 3.43 | 2.92 | 2.54 | 4.04 |
+| OTA loop phase margin, codes 0 and 63, deg (loop) | at least 55 | extracted core | 77.8 | 79.4 | 80.1 | 76.2 |
+| buffer loop phase margin, deg (bufloop) | at least 55 | extracted core | 68.9 | 70.2 | 66.9 | 68.3 |
+| rtop error after ramps and enable, % (refstart) | at most 2 | extracted core | 0.030 | 0.048 | 0.017 | 0.022 |
+| period jitter, estimate from .noise, ps (jitter) | stretch, no limit | schematic | 298 | 449 | 397 | 213 |
 
-Over the 20 fixed-seed mismatch samples at tt the duty cycle stays between 49.29 and
-50.82 %. The run at ss_cold repeats ss_hot for the rows held at 3.3 V and 27 C, and the
-temp bench gives the same figures at both slow corners because it sets the temperature
-itself.
+Over the 20 fixed-seed mismatch samples at tt the duty cycle stays between 49.26 and
+50.96 %. The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
+27 C, and the temp bench gives the same figures at both slow corners because it sets the
+temperature itself.
+
+The drawn core is signed off on its own by `signoff run signoff/busro_core.toml`
+(SIGNOFF PASS at commit 6f37b73): zero DRC errors in the kit's KLayout deck, an LVS match
+of 50 devices and 12 ports in netgen, 4220 um2 and 131 fF of wiring. Its branch bench,
+fed from the real reference and bias, gives a duty cycle of 50.04 to 50.09 % from the
+core's own branch currents over the four corners (row core_duty, 48 to 52 %).
 
 ![clk and tri at tt](doc/osc_tt.png)
 
-The plot is drawn by scripts/plot_osc.py from the osc bench at tt
-(`signoff sim signoff/busro.toml osc --corner tt --samples 0`). What is not met or not built
-stands in signoff/pending. The design review is in doc/design_review.rst, the failures met
-in doc/failures.rst and the CPU time of each bench in doc/cpu_times.rst.
+![the drawn core](doc/core_layout.png)
+
+The first plot is drawn by scripts/plot_osc.py from the osc bench at tt
+(`signoff sim signoff/busro.toml osc --corner tt --samples 0`), the second by
+scripts/plot_layout.py (`make layout-plot`). doc/turn_tt.png shows one top turning point
+of tri before and after the steering pairs moved to the mirror drains
+(scripts/plot_turn.py). What is not met or not built stands in signoff/pending. The
+design review is in doc/design_review.rst, the failures met in doc/failures.rst, the runs
+at the corner crossings in doc/crossings.rst and the CPU time of each bench in
+doc/cpu_times.rst.
 
 ## Commands
 
     make main     # the whole oscillator at typical: prints its figures, plots clk and tri
     make test     # pytest on the measurement scripts
 
-`make sim BENCH=trim CORNER=ss_hot` runs one bench at one corner, `make checks` runs the
-design checks that hold no row (charge copy over supply, rtop step after a code change,
-level shifter), and `make signoff` runs the whole sign-off. The block benches of the
+`make main` draws the core first and takes about a minute and a half on two cores. `make
+sim BENCH=trim CORNER=ss_hot` runs one bench at one corner, `make checks` runs the design
+checks that hold no row (charge copy over supply, rtop step after a code change, level
+shifter), `make layout` writes build/gds/core.gds from layout/core.py, `make crossings`
+runs the block benches at the corner crossings, and `make signoff` runs both sign-off
+configurations. The block benches of the
 comparators and the latch run with `signoff sim benches/checks/checks.toml comp --corner tt`
 (or latch). The results of `make main` are in
 build/main and its plot in build/plots.
