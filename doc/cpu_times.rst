@@ -1,26 +1,30 @@
 CPU times
 =========
 
-User CPU time of each sign-off bench at tt, from
-``signoff sim signoff/busro.toml BENCH --corner tt --samples 0``. The nine benches ran side by
-side on the 8 cores, so each figure is somewhat above that of a run alone (the osc bench took
-163 s a run alone with its earlier 21 us window). The osc bench runs twice at tt, once for the
-corner and once for the rows held at 3.3 V and 27 C, and its figure covers both.
+User CPU time of each sign-off bench at every corner, from
+``/usr/bin/time signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`` at commit d0128c8,
+with the core simulated from its extracted layout. The 40 runs went eight at a time on the
+8 cores, so each figure is somewhat above that of a run alone. The osc bench runs twice at
+each corner, once at the corner and once for the rows held at 3.3 V and 27 C, and its
+figure covers both. branch is the bench of signoff/busro_core.toml, every other bench is
+in signoff/busro.toml.
 
-========= ============ ==========================================================
-bench     CPU at tt    what one run simulates
-========= ============ ==========================================================
-temp      568 s        64 operating points and four transients of 10 us
-supply    431 s        four transients of 10 us
-osc       413 s        two runs of one 16.5 us transient
-trim      346 s        transients of 10, 10 and 12 us
-ramp      222 s        one 20 us transient from a supply ramp
-bufloop   83 s         four AC sweeps and a 5 us transient
-refstart  62 s         transients of 24 us and 1.02 ms of the reference chain
-jitter    24 s         noise analyses at held operating points
-loop      7 s          two AC sweeps
-========= ============ ==========================================================
+========= ====== ====== ======= ======= =========== ========================================
+bench     tt     ss_hot ss_cold ff_cold slowest     what one run simulates
+========= ====== ====== ======= ======= =========== ========================================
+supply    357 s  214 s  474 s   640 s   ff_cold     four transients of 6.5 us
+trim      206 s  158 s  348 s   472 s   ff_cold     transients of 6.5, 6.5 and 8 us
+temp      403 s  358 s  336 s   390 s   tt          64 operating points, four transients of 6.5 us
+ramp      189 s  137 s  334 s   381 s   ff_cold     one 20 us transient from a supply ramp
+osc       163 s  142 s  219 s   307 s   ff_cold     two runs of one 10.5 us transient
+bufloop   121 s  116 s  125 s   122 s   ss_cold     four AC sweeps and a 5 us transient
+refstart  52 s   40 s   57 s    45 s    ss_cold     transients of 24 us and 1.02 ms
+jitter    31 s   25 s   36 s    29 s    ss_cold     noise analyses at held operating points
+loop      9 s    7 s    6 s     13 s    ff_cold     two AC sweeps
+branch    8 s    8 s    9 s     8 s     ss_cold     six operating points
+========= ====== ====== ======= ======= =========== ========================================
 
-The slowest bench is temp, so the temp run at the slowest corner sets the length of a whole
-sign-off run. The whole ``signoff run signoff/busro.toml`` with these benches, the 20
-mismatch samples and the runs at 3.3 V and 27 C is timed in the README.
+The 40 runs took 7093 s of CPU in all. The slowest single run is supply at ff_cold
+(640 s), which bounds a whole sign-off run from below, and the 20 mismatch samples of the
+osc bench at tt add about 20 times half of its tt figure. The whole ``signoff run
+signoff/busro.toml`` and the whole CI are timed in the README.

@@ -78,7 +78,7 @@ doc/cpu_times.rst.
     make main     # the whole oscillator at typical: prints its figures, plots clk and tri
     make test     # pytest on the measurement scripts
 
-`make main` draws the core first and takes about a minute and a half on two cores. `make
+`make main` draws the core first and takes about 80 s on two cores (2.6 CPU-minutes). `make
 sim BENCH=trim CORNER=ss_hot` runs one bench at one corner, `make checks` runs the design
 checks that hold no row (charge copy over supply, rtop step after a code change, level
 shifter), `make layout` writes build/gds/core.gds from layout/core.py, `make crossings`
