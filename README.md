@@ -50,7 +50,9 @@ with bcs passives.
 | period jitter, estimate from .noise, ps (jitter) | stretch, no limit | schematic | 298 | 449 | 397 | 213 |
 
 Over the 20 fixed-seed mismatch samples at tt the duty cycle stays between 49.26 and
-50.96 %. The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
+50.96 %. In `.ci/run` on a fresh clone of commit b805c5c, with an empty HOME and 8 cores,
+the spec check of this run took 1110 s and the whole CI 19 minutes 23 s, with every figure
+equal to the ones above. The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
 27 C, and the temp bench gives the same figures at both slow corners because it sets the
 temperature itself.
 
