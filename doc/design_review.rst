@@ -68,7 +68,7 @@ is named.
        attempt folds only the tri side into the gain stage: 4.72 and 5.67 ns at tt, 8.94 and 7.60 ns
        at ss_hot, at 10 uA a comparator instead of 18.5 uA (comp bench). tau stays about 11.8 ns
        at tt and 18.7 ns at ss_hot with the latch's first phase edge
-     - row supply met at all four corners in spite of it (1.16 % worst); tau over the plan's
+     - row supply met at all four corners in spite of it (1.06 % worst, ss_hot); tau over the plan's
        budget is recorded in doc/failures.rst
    * - C1
      - Transients stop with "timestep too small" at the slow corners

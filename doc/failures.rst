@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and its fix. Figures are from the schematic. Where
-no run is named, a figure comes from the whole run ``signoff run signoff/busro.toml``. Block
-figures come from ``signoff sim benches/checks/checks.toml BENCH --corner CORNER --samples 0``
-with the bench named beside them.
+Each entry gives what failed, its cause and its fix. Figures are from the schematic, except
+where the extracted core is named. Where no run is named, a figure comes from the whole run
+``signoff run signoff/busro.toml`` that followed the fix, and the current figures are those
+of the README. Block figures come from ``signoff sim benches/checks/checks.toml BENCH
+--corner CORNER --samples 0`` with the bench named beside them.
 
 Whole-circuit operating point
   A DC operating point of the whole oscillator at full supply ends in NaN. Cause: the
@@ -108,4 +109,5 @@ Slow comparators
   the preamp's lag and half the swing of the high-impedance output node, and more tail
   current moved the offset more than it gained in speed. With the latch's first phase edge,
   tau is about 11.8 ns at tt and 18.7 ns at ss_hot. The supply row, which tau was budgeted
-  for, is met at every corner all the same (1.21 % worst, at ff_cold).
+  for, is met at every corner all the same (1.06 % worst, at ss_hot, with the extracted
+  core at commit 6f37b73).
