@@ -54,7 +54,7 @@ layout-plot: layout
 # Block benches at the corner crossings that the locked corners leave out
 CROSSINGS := benches/checks/crossings.toml
 CROSS_CORNERS := ss_cold_typ ff_hot_2v7 ss_hot_bcs ss_cold_bcs ff_cold_wcs
-CROSS_BENCHES := osc bufloop refstart latch levelup comp loop
+CROSS_BENCHES := osc latch bufloop comp levelup refstart loop
 CROSS_RUNS := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/cross/$(bench)_$(corner)))
 cross_bench = $(firstword $(subst _, ,$(1)))
 cross_corner = $(patsubst $(call cross_bench,$(1))_%,%,$(1))

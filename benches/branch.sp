@@ -53,7 +53,6 @@ let mir_p = vector(3)
 let mir_n = vector(3)
 let tap = 0
 let zero = 0
-let one = 1
 
 * Run both states at each tap
 while tap < 3
