@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/busro.toml
 CORNER ?= tt
 
-.PHONY: all venv build main test signoff sim checks layout layout-plot clean
+.PHONY: all venv build main test signoff sim checks layout layout-plot fsm clean
 
 all: build test
 
@@ -50,6 +50,11 @@ layout: venv
 
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/core.gds doc/core_layout.png
+
+# Calibration bench on the real-number model and reset test of busro_cal, in Icarus
+# The corner tables model/params/CORNER.txt must be there.
+fsm:
+	bash tb/run_fsm.sh
 
 # Block benches at the corner crossings that the locked corners leave out
 CROSSINGS := benches/checks/crossings.toml

@@ -1,0 +1,127 @@
+// Reset of busro_cal with clk_core stopped, in Icarus
+// Five copies of busro_cal, each with its own clk_core:
+//   never_low, never_high  clk_core held at 0 or 1 from time 0, never toggling
+//   never_x                clk_core never driven at all (unknown from time 0)
+//   stop_low, stop_high    clk_core runs at 1 MHz through a reset release and the start of a
+//                          calibration, then stops low or high
+// Inputs: rst_n is unknown from time 0 and driven low at 5 ns, as a power-on reset is. In the
+// three 'never' copies clk_ref, start, load and trim_in are left unknown, as at power-up. In the
+// two 'stop' copies they are driven: clk_ref runs at 32.768 kHz, start and load are 0 and
+// trim_in is 0; their rst_n is released after the power-on reset and driven low again once
+// clk_core has stopped.
+// Every output bit (trim[5:0], done, fail) is checked for X or Z at fixed points after reset is
+// asserted. The last line is 'unknown_outputs = N', the count of X or Z bits seen.
+`timescale 1ns / 1ps
+
+module busro_cal_reset_tb;
+
+  localparam real CLK_HALF   = 500.0;               // ns, 1 MHz
+  localparam real REF_PERIOD = 30517.578125;        // ns, 32.768 kHz
+
+  logic rst_never;                                  // unknown until 5 ns
+  logic rst_stop;
+  logic clk_never_low  = 1'b0;
+  logic clk_never_high = 1'b1;
+  logic clk_never_x;                                // never driven
+  logic clk_stop_low   = 1'b0;
+  logic clk_stop_high  = 1'b0;
+  logic clk_ref        = 1'b0;
+  logic clk_ref_x;                                  // never driven
+  logic start_x, load_x;                            // never driven
+  logic [5:0] trim_in_x;                            // never driven
+
+  logic [5:0] trim [5];
+  logic       done [5];
+  logic       fail [5];
+
+  busro_cal never_low (.clk_core(clk_never_low), .clk_ref(clk_ref_x), .rst_n(rst_never),
+    .start(start_x), .load(load_x), .trim_in(trim_in_x), .trim(trim[0]), .done(done[0]), .fail(fail[0]));
+  busro_cal never_high (.clk_core(clk_never_high), .clk_ref(clk_ref_x), .rst_n(rst_never),
+    .start(start_x), .load(load_x), .trim_in(trim_in_x), .trim(trim[1]), .done(done[1]), .fail(fail[1]));
+  busro_cal never_x (.clk_core(clk_never_x), .clk_ref(clk_ref_x), .rst_n(rst_never),
+    .start(start_x), .load(load_x), .trim_in(trim_in_x), .trim(trim[2]), .done(done[2]), .fail(fail[2]));
+  busro_cal stop_low (.clk_core(clk_stop_low), .clk_ref(clk_ref), .rst_n(rst_stop),
+    .start(1'b0), .load(1'b0), .trim_in(6'd0), .trim(trim[3]), .done(done[3]), .fail(fail[3]));
+  busro_cal stop_high (.clk_core(clk_stop_high), .clk_ref(clk_ref), .rst_n(rst_stop),
+    .start(1'b0), .load(1'b0), .trim_in(6'd0), .trim(trim[4]), .done(done[4]), .fail(fail[4]));
+
+  int unknown_outputs = 0;
+
+  function automatic string copy_name(input int copy);
+    case (copy)
+      0: return "never_low";
+      1: return "never_high";
+      2: return "never_x";
+      3: return "stop_low";
+      default: return "stop_high";
+    endcase
+  endfunction
+
+  // Count the X or Z bits of one copy's outputs
+  task automatic check_copy(input int copy, input string when);
+    logic [7:0] bits = {trim[copy], done[copy], fail[copy]};
+    int unknown = 0;
+    for (int k = 0; k < 8; k++)
+      if (bits[k] !== 1'b0 && bits[k] !== 1'b1) unknown++;
+    unknown_outputs += unknown;
+    $display("%0s %0s, %0s: trim %b, done %b, fail %b", (unknown == 0) ? "PASS" : "MISS",
+             copy_name(copy), when, trim[copy], done[copy], fail[copy]);
+  endtask
+
+  // Reference for the stopping copies, by count of periods from time 0
+  bit ref_on = 1'b1;
+  initial begin : reference
+    for (int k = 1; ref_on; k++) begin
+      #(k * REF_PERIOD - REF_PERIOD / 2.0 - $realtime) clk_ref = 1'b1;
+      #(k * REF_PERIOD - $realtime) clk_ref = 1'b0;
+    end
+  end
+
+  // Clocks of the stopping copies: 1 MHz until the count of cycles is reached, then held
+  int cycles_low = 0, cycles_high = 0;
+  bit run_low = 1'b1, run_high = 1'b1;
+  initial while (run_low) begin
+    #CLK_HALF clk_stop_low = 1'b1;
+    #CLK_HALF clk_stop_low = 1'b0;
+    cycles_low++;
+  end
+  initial while (run_high) begin
+    #CLK_HALF clk_stop_high = 1'b1;
+    cycles_high++;
+    #CLK_HALF if (run_high) clk_stop_high = 1'b0;
+  end
+
+  initial begin
+    #5.0;
+    rst_never = 1'b0;
+    rst_stop  = 1'b0;
+
+    // Clock never toggling
+    #1.0;
+    for (int copy = 0; copy < 3; copy++) check_copy(copy, "1 ns after reset");
+    #(10.0 * CLK_HALF);
+    for (int copy = 0; copy < 3; copy++) check_copy(copy, "5 us after reset");
+
+    // Clock running through a release and into a calibration, then stopped
+    #(20.0 * CLK_HALF);
+    rst_stop = 1'b1;
+    wait (cycles_low == 300 && cycles_high == 300);
+    run_low  = 1'b0;
+    run_high = 1'b0;
+    #(4.0 * CLK_HALF);
+    $display("stop_low and stop_high before reset: trim %0d and %0d, done %b and %b, clk_core %b and %b",
+             trim[3], trim[4], done[3], done[4], clk_stop_low, clk_stop_high);
+    #(CLK_HALF / 3.0);
+    rst_stop = 1'b0;
+    #1.0;
+    for (int copy = 3; copy < 5; copy++) check_copy(copy, "1 ns after reset, clk_core stopped");
+    #(200.0 * CLK_HALF);
+    for (int copy = 3; copy < 5; copy++) check_copy(copy, "100 us after reset, clk_core stopped");
+    for (int copy = 0; copy < 3; copy++) check_copy(copy, "at the end");
+
+    ref_on = 1'b0;
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule

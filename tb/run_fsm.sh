@@ -1,0 +1,98 @@
+#!/usr/bin/env bash
+# Benches of busro_cal in Icarus: the calibration bench on the real-number model, and the
+# reset test. Works in $SIGNOFF_DIR, or build/fsm, and prints the lines
+# 'failures = N' and 'unknown_outputs = N'. Exits non-zero when a table is missing, a
+# compile or a simulation fails, or a bench did not print its line.
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+work=${SIGNOFF_DIR:-build/fsm}
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
+corners="tt ss_hot ss_cold ff_cold"
+
+# Tables of the four corners, and from each one made too slow and one too fast by
+# doubling and halving both capacitors
+mkdir -p "$work/tables"
+for corner in $corners; do
+  table="model/params/$corner.txt"
+  if [[ ! -f $table ]]; then
+    echo "fsm: no table $table" >&2
+    exit 1
+  fi
+  cp "$table" "$work/tables/$corner.txt"
+  for variant in slow:2 fast:0.5; do
+    name=${variant%%:*}
+    scale=${variant##*:}
+    awk -v scale="$scale" -v corner="$corner" '
+      NR == 1 { print "# " corner ".txt with c_charge and c_discharge times " scale }
+      $1 == "c_charge" || $1 == "c_discharge" { printf "%s %.9e\n", $1, $2 * scale; next }
+      { print }' "$table" > "$work/tables/${corner}_$name.txt"
+    if ! grep -q '^c_charge ' "$work/tables/${corner}_$name.txt"; then
+      echo "fsm: $table has no c_charge line to scale" >&2
+      exit 1
+    fi
+  done
+done
+
+# Two tables from tt with both capacitors scaled so that code 32 runs at a chosen
+# frequency, by the model's half periods: each ramp is C (vh - vl) (1/I_vl + 4/I_vmid + 1/I_vh) / 6,
+# and each half period adds td_h and td_l
+for variant in high:1.05e6 near:1.003e6; do
+  name=${variant%%:*}
+  target=${variant##*:}
+  scale=$(awk -v target="$target" '
+    $1 == "vh" { vh = $2 } $1 == "vl" { vl = $2 }
+    $1 == "c_charge" { cc = $2 } $1 == "c_discharge" { cd = $2 }
+    $1 == "code" && $2 == 32 {
+      charge = (1 / $3 + 4 / $4 + 1 / $5) / 6; discharge = (1 / $6 + 4 / $7 + 1 / $8) / 6
+      delays = 2 * ($9 + $10); found = 1 }
+    END {
+      if (!found) exit 1
+      ramps = (vh - vl) * (cc * charge + cd * discharge)
+      printf "%.9f\n", (1 / target - delays) / ramps }' model/params/tt.txt)
+  awk -v scale="$scale" -v target="$target" '
+    NR == 1 { print "# tt.txt with c_charge and c_discharge times " scale ", code 32 near " target " Hz" }
+    $1 == "c_charge" || $1 == "c_discharge" { printf "%s %.9e\n", $1, $2 * scale; next }
+    { print }' model/params/tt.txt > "$work/tables/tt_f32_$name.txt"
+done
+
+# Read one 'NAME = N' line from a log: exactly one, with a whole number
+relay() {
+  local name=$1 log=$2 lines
+  lines=$(grep -E "^$name = [0-9]+$" "$log" || true)
+  if [[ -z $lines || $(wc -l <<< "$lines") -ne 1 ]]; then
+    echo "fsm: $log has no single line '$name = N'" >&2
+    exit 1
+  fi
+}
+
+echo "fsm: compiling the calibration bench"
+iverilog -g2012 -Wall -Wno-timescale -o "$work/cal_tb.vvp" \
+  rtl/busro_cal.sv model/busro_osc.sv tb/busro_cal_tb.sv
+echo "fsm: compiling the reset test"
+iverilog -g2012 -Wall -Wno-timescale -o "$work/reset_tb.vvp" \
+  rtl/busro_cal.sv tb/busro_cal_reset_tb.sv
+
+echo "fsm: running the calibration bench"
+status=0
+(cd "$work" && vvp -n cal_tb.vvp > cal_tb.log 2>&1) || status=$?
+grep -v -E '^failures = ' "$work/cal_tb.log" || true
+if [[ $status -ne 0 ]]; then
+  echo "fsm: the calibration bench ended with status $status; see $work/cal_tb.log" >&2
+  exit 1
+fi
+relay failures "$work/cal_tb.log"
+
+echo "fsm: running the reset test"
+(cd "$work" && vvp -n reset_tb.vvp > reset_tb.log 2>&1) || status=$?
+grep -v -E '^unknown_outputs = ' "$work/reset_tb.log" || true
+if [[ $status -ne 0 ]]; then
+  echo "fsm: the reset test ended with status $status; see $work/reset_tb.log" >&2
+  exit 1
+fi
+relay unknown_outputs "$work/reset_tb.log"
+
+grep -E '^failures = ' "$work/cal_tb.log"
+grep -E '^unknown_outputs = ' "$work/reset_tb.log"
