@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/busro.toml
 CORNER ?= tt
 
-.PHONY: all venv build main test signoff sim checks layout layout-plot fsm clean
+.PHONY: all venv build main test signoff sim checks layout layout-plot model params fsm clean
 
 all: build test
 
@@ -50,6 +50,19 @@ layout: venv
 
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/core.gds doc/core_layout.png
+
+# Model bench at one corner
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+
+# Corner tables of the model for the busro_cal bench, made by the model bench
+# The tables are committed, so run this after a change to any block that the model reads.
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+params: build
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
+	  cp build/model/$$corner/spec/model/$$corner/params.txt model/params/$$corner.txt; \
+	done
 
 # Calibration bench on the real-number model and reset test of busro_cal, in Icarus
 # The corner tables model/params/CORNER.txt must be there.
