@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/busro.toml
 CORNER ?= tt
 
-.PHONY: all venv build main test signoff sim checks layout layout-plot clean
+.PHONY: all venv build main test signoff sim checks layout layout-plot flow clean
 
 all: build test
 
@@ -70,6 +70,10 @@ crossings: build
 $(CROSS_RUNS): build/cross/%: venv
 	@mkdir -p build/cross
 	/usr/bin/time -v -o build/cross/$*.time signoff sim $(CROSSINGS) $(call cross_bench,$*) --corner $(call cross_corner,$*) --samples 0 -j 1 --out $@
+
+# Place and route of the calibration logic, timed at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
