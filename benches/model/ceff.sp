@@ -50,6 +50,10 @@ vphnb phnb 0 pwl(0 {vdd} {tswap} {vdd} {tswap + 2n} 0)
 
 xcore VDD 0 en_h pg pcas ncas php phpb phn phnb tri dummy core
 
+* Start the operating point from the ladder's own division
+* Without it the operating point can fail at ff_cold (timestep too small at vh).
+.nodeset v(vh)={0.75*vdd} v(vmid)={0.5*vdd} v(vl)={0.25*vdd}
+
 .csparam tend = {tstop}
 
 .control

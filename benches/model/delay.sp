@@ -42,6 +42,10 @@ ccore clk_core 0 50f
 vtri src 0 pwl(0 {vstart} {t1} {vstart} {t2} {vtop} {t3} {vbottom})
 vmeas src tri 0
 
+* Start the operating point from the ladder's own division
+* Without it the operating point can fail at ff_cold (timestep too small at vh).
+.nodeset v(vh)={0.75*vdd} v(vmid)={0.5*vdd} v(vl)={0.25*vdd}
+
 .csparam tend = {tstop}
 
 .control
