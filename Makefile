@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/busro.toml
 CORNER ?= tt
 
-.PHONY: all venv build main test signoff sim checks layout layout-plot model params fsm flow clean
+.PHONY: all venv build main test signoff plots sim checks layout layout-plot model params fsm flow clean
 
 all: build test
 
@@ -36,6 +36,10 @@ test: venv
 signoff: build
 	signoff run $(CONFIG)
 	signoff run signoff/busro_core.toml
+
+# Datasheet plots from the spec folder of the whole sign-off run
+plots: venv
+	python3 scripts/plot_datasheet.py build/signoff/busro/spec doc
 
 # Design checks outside the rows: copy ratio over supply, rtop step, level shifter
 CHECKS := benches/checks/checks.toml

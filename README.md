@@ -85,10 +85,11 @@ sim BENCH=trim CORNER=ss_hot` runs one bench at one corner, `make checks` runs t
 checks that hold no row (charge copy over supply, rtop step after a code change, level
 shifter), `make layout` writes build/gds/core.gds from layout/core.py, `make crossings`
 runs the block benches at the corner crossings, and `make signoff` runs both sign-off
-configurations. The block benches of the
-comparators and the latch run with `signoff sim benches/checks/checks.toml comp --corner tt`
-(or latch). The results of `make main` are in
-build/main and its plot in build/plots.
+configurations. `make plots` draws the datasheet plots of that run into doc (frequency
+against code, supply and temperature at the four corners, start-up and a top turning
+point at tt). The block benches of the comparators and the latch run with
+`signoff sim benches/checks/checks.toml comp --corner tt` (or latch). The results of
+`make main` are in build/main and its plot in build/plots.
 
 The project needs the sign-off tool `signoff` on PATH, and ngspice with the IHP SG13G2 PDK
 under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off.
