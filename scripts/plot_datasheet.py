@@ -366,7 +366,7 @@ def main(argv):
     plot_supply(supplies, outdir / "freq_supply.png", spec)
     plot_temp(temps, outdir / "freq_temp.png", spec)
     plot_start(offset_us, tri, taps, outdir / "startup_tt.png", spec)
-    plot_top(offset_ns, level_mv, outdir / "turn_tt.png", spec)
+    plot_top(offset_ns, level_mv, outdir / "turning_tt.png", spec)
 
 
 if __name__ == "__main__":

@@ -202,7 +202,7 @@ def test_all_plots(tmp_path):
     spec = spec_tree(tmp_path / "spec")
     result = run(spec, tmp_path / "plots")
     assert result.returncode == 0, result.stderr
-    for name in ("freq_code", "freq_supply", "freq_temp", "startup_tt", "turn_tt"):
+    for name in ("freq_code", "freq_supply", "freq_temp", "startup_tt", "turning_tt"):
         path = tmp_path / "plots" / f"{name}.png"
         assert f"wrote {path}" in result.stdout
         assert path.read_bytes()[:8] == PNG
