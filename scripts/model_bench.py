@@ -14,9 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 CHECK_CODES = (0, 32, 63)
 DELAY_CODES = (0, 24, 63)
-# Whole-oscillator runs stop 1 us plus three periods of the slowest corner after enable
-SLOWEST_PERIOD_24 = 1.30e-6
-WORKERS = 4
+WORKERS = 6
 NGSPICE_ERRORS = re.compile(
     r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|no such vector|"
     r"measure .* failed|cannot open|could not find", re.IGNORECASE | re.MULTILINE)
@@ -183,11 +181,20 @@ def oscillator_period(output, name):
 
 
 def stop_time(period):
-    return 1.0e-6 + 3.0 * period
+    """End of a whole-oscillator run, past its third rising edge.
+
+    The first rising edge comes after the enable at 0.3 us, the reference start and the
+    first ramp from 0 V (three quarters of a period), so the third comes about 2.75
+    periods after the start. The margin covers a start of up to 1 us and a 5 % error
+    in the estimated period.
+    """
+    return 1.3e-6 + 2.9 * period
 
 
-def slowest_period(code):
-    return SLOWEST_PERIOD_24 * (0.75 + 0.66 * code / 63) / (0.75 + 0.66 * 24 / 63)
+def estimated_period(c_charge, c_discharge, taps, ich, idis, code):
+    """Period from the ramps alone, plus 80 ns for the four turning-point delays."""
+    swing = taps[2] - taps[0]
+    return c_charge * swing / ich[code, 1] + c_discharge * swing / idis[code, 1] + 80e-9
 
 
 def branch_currents(work, output):
@@ -287,11 +294,6 @@ def main():
     run = lambda name, deck, params=None: run_deck(name, deck, params or {}, work, header, netlist)
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            # Start the transistor checks, which never feed the model
-            checks = {code: pool.submit(run, f"osc_{code}", "osc.sp",
-                                        {**code_params(code), "tstop": stop_time(slowest_period(code))})
-                      for code in CHECK_CODES}
-
             # Branch currents at every code and tap
             folder, output = run("dc", "dc.sp")
             taps, ich, idis = branch_currents(folder, output)
@@ -304,6 +306,13 @@ def main():
             c_charge, c_discharge = capacitances(folder, taps, nominal_slope)
             print(f"c_charge_pf = {c_charge * 1e12:.5f}")
             print(f"c_discharge_pf = {c_discharge * 1e12:.5f}")
+
+            # Start the transistor checks, which never feed the model
+            # Their only input from the block runs is how long each run must be.
+            checks = {code: pool.submit(run, f"osc_{code}", "osc.sp",
+                                        {**code_params(code), "tstop": stop_time(
+                                            estimated_period(c_charge, c_discharge, taps, ich, idis, code))})
+                      for code in CHECK_CODES}
 
             # Turning-point delays at the slopes of three codes
             turns = {code: pool.submit(run, f"delay_{code}", "delay.sp",
@@ -336,7 +345,7 @@ def main():
             # Transistors at the chosen code
             model_periods = {code: 1.0 / frequency for code, frequency in model.items()}
             confirm = pool.submit(run, f"osc_cal_{trim}", "osc.sp",
-                                  {**code_params(trim), "tstop": stop_time(1.1 * model_periods[trim])})
+                                  {**code_params(trim), "tstop": stop_time(model_periods[trim])})
             transistor = {code: oscillator_period(future.result()[1], f"osc_{code}")
                           for code, future in checks.items()}
             transistor[trim] = oscillator_period(confirm.result()[1], f"osc_cal_{trim}")
