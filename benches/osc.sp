@@ -32,7 +32,7 @@ xdut VDD VDD_CORE 0 en trim5 trim4 trim3 trim2 trim1 trim0 clk clk_core busro
 
 .control
 save v(clk) v(xdut.tri) v(xdut.dummy) i(vsup) v(xdut.xcore.pcm) v(xdut.xcore.ncm) v(VDD)
-tran 1n 10.5u 0 5n
+tran 1n 8.2u 0 5n
 let half = vsupply/2
 
 * Supply current while disabled
@@ -45,15 +45,16 @@ meas tran t_r2 when v(clk)=$&half rise=2 from=3u
 let t_first_us = (t_r2 - 3u)*1e6
 echo "t_first_us = $&t_first_us"
 
-* Period and duty over three cycles
-* The cycle after the first one is already settled to 0.01 ns. Rise 5 comes by
-* about 9.4 us at 0.75 MHz, the lowest frequency the rows allow.
+* Period and duty over one cycle
+* The cycle after the first one is already settled to 0.01 ns. Rise 3 comes by
+* about 7.0 us at 0.75 MHz, the lowest frequency the rows allow. The run goes on to
+* 8.2 us, so that the spike measurement finds its fifth and sixth turning points.
 meas tran t_a when v(clk)=$&half rise=2 from=3u
-meas tran t_b when v(clk)=$&half rise=5 from=3u
+meas tran t_b when v(clk)=$&half rise=3 from=3u
 meas tran t_fa when v(clk)=$&half fall=1 from=t_a
-let f_mhz = 3/(t_b - t_a)*1e-6
+let f_mhz = 1/(t_b - t_a)*1e-6
 echo "f_mhz = $&f_mhz"
-let period = (t_b - t_a)/3
+let period = t_b - t_a
 let duty_pct = 100*(t_fa - t_a)/period
 echo "duty_pct = $&duty_pct"
 

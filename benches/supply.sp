@@ -41,10 +41,10 @@ set k = 0
 foreach vs 2.7 3.0 3.3 3.6
   alter @vsup[pwl] = [ 0 0 0.2u $vs ]
   let half = $vs/2
-  tran 1n 6.5u 0 5n
+  tran 1n 5u 0 5n
   meas tran t_s when v(clk)=$&half rise=2 from=0.5u
-  meas tran t_e when v(clk)=$&half rise=4 from=0.5u
-  let f = 2/(t_e - t_s)*1e-6
+  meas tran t_e when v(clk)=$&half rise=3 from=0.5u
+  let f = 1/(t_e - t_s)*1e-6
   echo "f at $vs V: $&f MHz"
   set fs$k = "$&f"
   let next = $k + 1

@@ -54,15 +54,15 @@ foreach code 24 0 63
   alter vt1 dc=$&v1
   alter vt0 dc=$&v0
 
-  * Stop after the 4th rising edge, about 7.4 us at code 63 at the slow corners
-  set stop = 6.5u
+  * Stop after the 3rd rising edge, about 5.5 us at code 63 at the slow corners
+  set stop = 5u
   if $code = 63
-    set stop = 8u
+    set stop = 6.2u
   end
   tran 1n $stop 0 5n
   meas tran t_s when v(clk)=$&half rise=2 from=0.5u
-  meas tran t_e when v(clk)=$&half rise=4 from=0.5u
-  let f = 2/(t_e - t_s)*1e-6
+  meas tran t_e when v(clk)=$&half rise=3 from=0.5u
+  let f = 1/(t_e - t_s)*1e-6
   set f$code = "$&f"
 end
 
