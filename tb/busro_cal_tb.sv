@@ -77,6 +77,9 @@ module busro_cal_tb;
   );
 
   // The model, by table
+  // Dispatch on the table number
+  // Icarus passes no string parameter down an instance array, so every table has its own
+  // model instance and these functions pick one.
   function automatic string table_name(input int tbl);
     case (tbl)
       0: return "tt";           1: return "ss_hot";          2: return "ss_cold";          3: return "ff_cold";

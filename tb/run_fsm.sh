@@ -72,24 +72,21 @@ echo "fsm: compiling the reset test"
 iverilog -g2012 -Wall -Wno-timescale -o "$work/reset_tb.vvp" \
   rtl/busro_cal.sv tb/busro_cal_reset_tb.sv
 
-echo "fsm: running the calibration bench"
-status=0
-(cd "$work" && vvp -n cal_tb.vvp > cal_tb.log 2>&1) || status=$?
-grep -v -E '^failures = ' "$work/cal_tb.log" || true
-if [[ $status -ne 0 ]]; then
-  echo "fsm: the calibration bench ended with status $status; see $work/cal_tb.log" >&2
-  exit 1
-fi
-relay failures "$work/cal_tb.log"
+# Run one bench and keep its figure line for the end
+run_bench() {
+  local title=$1 image=$2 log=$3 figure=$4 status=0
+  echo "fsm: running the $title"
+  (cd "$work" && vvp -n "$image" > "$log" 2>&1) || status=$?
+  grep -v -E "^$figure = " "$work/$log" || true
+  if [[ $status -ne 0 ]]; then
+    echo "fsm: the $title ended with status $status; see $work/$log" >&2
+    exit 1
+  fi
+  relay "$figure" "$work/$log"
+}
 
-echo "fsm: running the reset test"
-(cd "$work" && vvp -n reset_tb.vvp > reset_tb.log 2>&1) || status=$?
-grep -v -E '^unknown_outputs = ' "$work/reset_tb.log" || true
-if [[ $status -ne 0 ]]; then
-  echo "fsm: the reset test ended with status $status; see $work/reset_tb.log" >&2
-  exit 1
-fi
-relay unknown_outputs "$work/reset_tb.log"
+run_bench "calibration bench" cal_tb.vvp cal_tb.log failures
+run_bench "reset test" reset_tb.vvp reset_tb.log unknown_outputs
 
 grep -E '^failures = ' "$work/cal_tb.log"
 grep -E '^unknown_outputs = ' "$work/reset_tb.log"
