@@ -5,7 +5,8 @@ The cases found in the plan (R1 to R8 and the second review's case 1) and in the
 cut (C1 to C8), with the run or pending row that covers each now. Figures are from the
 whole run ``signoff run signoff/busro.toml`` at commit 6f37b73, with the core simulated
 from its extracted layout and the other blocks from their schematics, unless another run
-is named.
+is named. The model and logic figures of R3, R4 and R7 are from ``make model`` at each
+corner at commit 872e8c3 and ``make fsm``.
 
 .. list-table::
    :header-rows: 1
@@ -32,12 +33,16 @@ is named.
      - A model built from the reference, taps and comparator alone runs 4 to 10 % short
      - high
      - model parameters from block runs of core, comparators, latch and steering pair
-     - not built yet: rows calibrated, confirmed, model_agreement in signoff/pending
+     - model bench, rows model_agreement, calibrated and confirmed at all four corners. The
+       model lands within 0.08 % of the transistors at codes 0, 32 and 63 (ss_hot worst) and
+       within 0.08 % at the calibrated code, against the 0.2 % design target
    * - R4
      - The count term leaves no room for model error at ss_hot
      - high
      - busro_cal counts both clock edges and compares 16 N with 15625
-     - not built yet: rows fsm_bench, confirmed in signoff/pending
+     - fsm bench (row fsm_bench) over the four corner tables with the reference phase swept
+       in eight steps, and row confirmed: 0.9943 to 1.0047 MHz on the transistors at the
+       calibrated code
    * - R5
      - OTA loop phase margin with the trim switches' capacitance
      - high
@@ -55,7 +60,9 @@ is named.
      - Counter wrap, absent clk_ref, stopped clk_core at reset, first window over the ramp
      - high
      - 12-bit saturating counter, 64-cycle wait, async-assert sync-release reset, timeout to code 24 with fail
-     - not built yet: rows fsm_bench, fsm_reset in signoff/pending
+     - fsm bench (row fsm_bench): clk_ref held low, clk_ref stopped after the third window, and
+       clk_core 10 % slow in the first window at every corner table; the Icarus reset test with
+       clk_core stopped (row fsm_reset)
    * - R8
      - The temp bench's choice of code
      - medium
@@ -112,7 +119,7 @@ is named.
      - Rows that pass still stand in signoff/pending
      - medium
      - signoff/pending is rewritten from the whole run
-     - signoff/pending holds only the rows of the parts not built yet and tau_budget
+     - signoff/pending holds only tau_budget, a budget of the plan and not a row
    * - C7
      - Supply current with en low read 3.4 uA
      - medium

@@ -1,0 +1,176 @@
+# Busro datasheet
+
+Busro is a 1 MHz clock for the always-on domain of a microcontroller in IHP SG13G2. It is a
+current-mode relaxation oscillator with its own current reference, and it trims itself to
+1.000 MHz within 1 % at start-up against a 32.768 kHz reference. The analog part runs from
+VDD = 2.7 to 3.6 V on sg13_hv MOS, the calibration logic busro_cal from VDD_CORE = 1.08 to
+1.32 V on the kit's standard cells, both from -40 to 105 C.
+
+A reference forces VDD/2 across a trimmed resistor R. Cascode mirrors copy the current
+I = VDD/(2R) into a charge and a discharge branch on a 1.89 pF cap_cmim integrator (tri),
+and two comparators turn the triangle at VL = VDD/4 and VH = 3VDD/4. Each half period is
+then RC plus the turning delays, so VDD cancels to first order. Each branch is steered
+between tri and a dummy node held at VDD/2 by a complementary pair of switches, so the
+mirrors' drains never open and the triangle turns with a step of a few millivolts.
+
+## Block diagram
+
+```
+             +-- ladder ---------------- vh, vmid, vl
+ VDD --------+-- reference -- trim_res   R(code), code from trim[5:0] via level_up
+             +-- bias ------------------ cascode and tail biases
+             +-- core (drawn) ---------- tri (1.89 pF), dummy
+             |     buffer -------------- dummy held at vmid
+             +-- comp_h (tri > vh) --+
+             +-- comp_l (tri < vl) --+-- latch -- driver ------ clk (VDD level)
+                                                 level_down -- clk_core (VDD_CORE level)
+
+ clk_core, clk_ref --> busro_cal --> trim[5:0], done, fail
+```
+
+## Pins
+
+The analog block, busro:
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 2.7 to 3.6 V | analog supply |
+| VDD_CORE | supply | 1.08 to 1.32 V | core supply of the level shifters |
+| VSS | supply | 0 V | ground |
+| en | in | VDD_CORE | enable, high to run |
+| trim5 to trim0 | in | VDD_CORE | trim code, 24 (011000b) is the untrimmed centre |
+| clk | out | VDD | clock into up to 1 pF |
+| clk_core | out | VDD_CORE | clock into up to 50 fF |
+
+The calibration logic, busro_cal, in the core domain:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk_core | in | clock from busro |
+| clk_ref | in | 32.768 kHz reference, asynchronous |
+| rst_n | in | reset, active low, asserted asynchronously and released on clk_core |
+| start | in | a rising edge runs a calibration, asynchronous |
+| load | in | while high, a run loads trim_in instead of calibrating, asynchronous |
+| trim_in[5:0] | in | stored code, stable while load is high |
+| trim[5:0] | out | code to busro, 24 from reset |
+| done | out | the run has ended and trim holds its final code |
+| fail | out | the run ended without reaching 1 MHz, and trim holds 24 |
+
+## Electrical characteristics
+
+Minimum, typical and maximum are taken over the four corners of the sign-off: tt (3.3 V,
+27 C), ss_hot (ss, wcs passives, 2.7 V, 105 C), ss_cold (ss, wcs, 2.7 V, -40 C) and
+ff_cold (ff, bcs, 3.6 V, -40 C). Typical is tt. The source column says whether a figure
+comes from the real-number model, from the transistors with the core extracted from its
+layout, or from the schematic alone. The runs are:
+
+- A: the whole run `signoff run signoff/busro.toml` at commit 6f37b73, repeated with equal
+  figures by CI at commit 98da3b2. No circuit has changed since.
+- B: the model bench, `make model CORNER=...` at each corner, at commit 872e8c3.
+- C: the OpenROAD flow of busro_cal, `make flow`, at commit 43ea033.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Frequency after calibration | on the model | MODEL_FCAL_MIN | MODEL_FCAL_TT | MODEL_FCAL_MAX | MHz | model | B |
+| Frequency at the calibrated code | | CONF_MIN | CONF_TT | CONF_MAX | MHz | extracted core | B |
+| Calibrated code | | 4 | 21 | 45 | | model | B |
+| Calibration time | reset release to done | | 4.67 | 4.70 | ms | model | B |
+| Model period error | codes 0, 32 and 63, worst | | ERR_TT | ERR_MAX | % | model against extracted core | B |
+| Untrimmed frequency | code 24 | 0.792 | 0.974 | 1.214 | MHz | extracted core | A |
+| Frequency at code 0 | | 1.047 | 1.290 | 1.611 | MHz | extracted core | A |
+| Trim range above code 24 | code 0 | 31.6 | 32.5 | 32.7 | % | extracted core | A |
+| Trim range below code 24 | code 63 | 28.0 | 28.4 | 28.5 | % | extracted core | A |
+| Trim step | code 0 to 1, largest | 1.30 | 1.33 | 1.35 | % | model | B |
+| Trim step | code 62 to 63 | 0.71 | 0.72 | 0.73 | % | model | B |
+| Frequency change with VDD | 2.7 to 3.6 V, code 24 | 0.98 | 1.04 | 1.06 | % | extracted core | A |
+| Frequency drift | -40 to 105 C against 27 C, at the code trimmed at 27 C | 0.29 | 0.61 | 0.91 | % | extracted core | A |
+| Duty cycle | code 24 | 50.02 | 50.03 | 50.03 | % | extracted core | A |
+| Duty cycle | 20 mismatch samples at tt | 49.26 | | 50.96 | % | extracted core | A |
+| First full period after enable | | 1.40 | 1.86 | 2.48 | us | extracted core | A |
+| Clock swing into 1 pF | share of VDD | 100.5 | 100.5 | 100.6 | % | extracted core | A |
+| Supply current, running | at the corner | 44.2 | 65.2 | 84.8 | uA | extracted core | A |
+| Supply current, running | 3.3 V and 27 C | 56.8 | 65.2 | 76.7 | uA | extracted core | A |
+| Supply current, en low | | 0.17 | 0.37 | 0.58 | uA | extracted core | A |
+| Turnover step on tri | | 2.54 | 3.43 | 4.04 | mV | extracted core | A |
+| Period jitter, rms | estimate from .noise | 213 | 298 | 449 | ps | schematic | A |
+| busro_cal setup slack | slow and fast Liberty, 5 % derate, 400 ns clock | 39.63 | | | ns | routed netlist | C |
+| busro_cal hold slack | same | 0.117 | | | ns | routed netlist | C |
+| busro_cal size | cells (with fill and taps), core area | | 1121, 50634 | | , um2 | routed layout | C |
+
+ss_hot and ss_cold give equal figures at 3.3 V and 27 C, because those runs differ only in
+the temperature that the bench then sets itself. The jitter is an estimate, because ngspice
+has no periodic noise analysis and its devices are silent in a transient.
+
+## Trim procedure
+
+Busro starts at the reset code 24, where it runs between 0.79 and 1.21 MHz over the corners.
+busro_cal then trims it to 1 MHz against clk_ref:
+
+1. rst_n low sets trim to 24 and clears done and fail at once, even with clk_core stopped.
+2. After rst_n rises, busro_cal waits five clk_core cycles for its input synchronisers
+   and starts a run by itself. A later rising edge of start runs it again. A start edge
+   while a run is in progress is ignored.
+3. Each trial code is held for 64 clk_core cycles to let the reference settle. The
+   window then opens on the next rising edge of clk_ref and closes 16 reference periods
+   later (488.3 us). Both edges of clk_core are counted, so 1.000 MHz is 976.56 counts, and
+   the count N is compared as 16 N against 15625 with no rounding.
+4. Six windows search the code from its MSB. A higher code is a larger R and a lower
+   frequency. Two more windows measure the two codes that bracket 1 MHz, and the nearer
+   one is kept. The error is then at most half a step (0.68 % at code 0) plus one count
+   (0.1 %).
+5. After the eighth window, about 4.7 ms from reset at 1 MHz, done rises and trim holds the
+   code.
+
+fail rises with done, and trim returns to 24, in two cases:
+- no rising edge of clk_ref arrives within 1024 clk_core cycles (the reference is missing
+  or has stopped);
+- the kept code is still more than one step from 1 MHz, which happens when 1 MHz lies
+  beyond code 0 or code 63.
+
+After a run with done high and fail low, you can read trim and store it. At the next
+power-up, hold load high with the stored code on trim_in before rst_n rises (or before a
+start edge). The run then loads trim_in, and done rises within about eight clk_core cycles
+with no window counted, so the clock is trimmed about 4.7 ms sooner. A stored code holds
+only at the temperature and supply where it was found. The drift over -40 to 105 C at a
+fixed code is at most 0.91 %, and over 2.7 to 3.6 V at most 1.06 %.
+
+If fail rises, the clock runs untrimmed at code 24. Check that clk_ref is running, then
+pulse start to calibrate again, or load a code stored from an earlier run.
+
+## Start-up and enable
+
+With en low, the ladder, reference, bias, comparators and buffer carry no current, tri is
+held at VSS, clk is low, and the supply current is below 0.6 uA. When en rises, the ladder
+taps settle, the reference's start-up leg turns the OTA on, and the first ramp runs from
+0 V to VH, so the first full period ends within 2.5 us of the enable edge. A supply ramp
+with en already high behaves the same once VDD_CORE is valid, because the level shifters
+hold en low inside the block until then. A code change while running only moves I, and
+the reference settles within a period, so clk shows no runt pulse.
+
+![start-up at tt](startup_tt.png)
+
+## Frequency
+
+![frequency against code](freq_code.png)
+
+![frequency against supply](freq_supply.png)
+
+![frequency against temperature](freq_temp.png)
+
+## The triangle's turning point
+
+![turning point at tt](turning_tt.png)
+
+## Layout of the core
+
+The core (PMOS and NMOS mirrors, cascodes, both steering pairs and the integrator) is drawn
+by layout/core.py in 4220 um2. The PMOS copies and the NMOS mirror rows are
+common-centroid with dummies, the steering pairs sit symmetric about their shared sources,
+and tri and dummy are routed as mirror images (15 fF and 7 fF of wiring). It passes the
+kit's KLayout DRC with no error and netgen LVS, and every transistor bench above simulates
+it from its extraction.
+
+![the drawn core](core_layout.png)
+
+The plots on this page are made by scripts/plot_datasheet.py (`make plots`) from the run
+folders of runs A and B, and the layout plot by scripts/plot_layout.py.
