@@ -93,9 +93,11 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "ugf_max_mhz = $&ugf_max_mhz"
 
 * Edge excursion at code 0, the phases toggling every 0.5 us
+* The step limit of 1 ns is set, because the default follows the 0.2 ns print step and
+* made this run most of the bench's time.
 alter vph dc = 0
 alter vphb dc = $vdds
-tran 0.2n 5u
+tran 0.2n 5u 0 1n
 let dv = v(dummy) - v(vmid)
 meas tran dvmax max dv from=2u to=5u
 meas tran dvmin min dv from=2u to=5u
