@@ -28,3 +28,39 @@ The 40 runs took 7093 s of CPU in all. The slowest single run is supply at ff_co
 (640 s), which bounds a whole sign-off run from below, and the 20 mismatch samples of the
 osc bench at tt add about 20 times half of its tt figure. The whole ``signoff run
 signoff/busro.toml`` and the whole CI are timed in the README.
+
+Since then the osc, trim, supply and temp benches measure one settled period instead of
+two or three, with their runs cut to match, and the bufloop transient has a step limit of
+1 ns instead of the 0.2 ns that followed its print step. These runs were timed again one
+at a time with ``/usr/bin/time signoff sim ...`` at commit f38928a (bufloop at 899a5d1),
+while other simulations shared the machine:
+
+========= ======= ======= ==============================
+bench     corner  before  after
+========= ======= ======= ==============================
+osc       tt      163 s   141 s
+osc       ss_hot  142 s   110 s
+trim      ss_hot  158 s   131 s
+supply    ss_hot  214 s   172 s
+temp      ss_hot  358 s   253 s
+bufloop   tt      121 s   24 s
+========= ======= ======= ==============================
+
+The benches of the model and the logic were timed the same way. The model bench starts
+up to six ngspice runs at once (branch currents, capacitance, three delay runs and four
+whole-oscillator runs), so its wall time is shorter than its CPU time.
+
+========= ======= ========= ========= =========================================
+bench     corner  user CPU  wall      at commit
+========= ======= ========= ========= =========================================
+model     tt      296 s     122 s     317b33f, alone on the machine
+model     ss_hot  282 s     122 s     317b33f, beside one other model run
+model     ss_cold 440 s     197 s     317b33f, beside one other model run
+model     ff_cold 536 s     202 s     317b33f, beside one other model run
+model     tt      367 s     234 s     872e8c3, four corners at once
+model     ss_hot  358 s     234 s     872e8c3, four corners at once
+model     ss_cold 572 s     272 s     872e8c3, four corners at once
+model     ff_cold 572 s     277 s     872e8c3, four corners at once
+fsm       none    20 s      20 s      f032fda
+flow      none    497 s     276 s     899a5d1, eight threads
+========= ======= ========= ========= =========================================
