@@ -64,3 +64,11 @@ model     ff_cold 572 s     277 s     872e8c3, four corners at once
 fsm       none    20 s      20 s      f032fda
 flow      none    497 s     276 s     899a5d1, eight threads
 ========= ======= ========= ========= =========================================
+
+In the CI run of commit 899a5d1 on a clean clone (eight sign-off jobs, one configuration
+after the other), the spec check of signoff/busro.toml took 1489 s and its faults 333 s,
+and the whole CI 1875 s. The model benches of the four corners started first, beside the
+ramp bench, and their own parallel runs slowed the benches around them (ramp at ff_cold
+took 661 s against 397 s before). The flow, whose rows come last, started at 1252 s and
+ended the spec check 187 s after every other bench. The planted fault of the model ran
+its four corners two at a time, 152 s and 180 s.

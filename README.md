@@ -19,18 +19,23 @@ still while the steering switches change over.
 
 ## Results
 
-The figures below come from the whole run `signoff run signoff/busro.toml` at commit
-6f37b73 (SIGNOFF OPEN, every binding transistor row met at every corner, only the rows of
-the model, busro_cal and its flow open). The core is simulated from its drawn layout,
-extracted with capacitance only, in every bench that holds it, and the other blocks from
-their schematics. The Source column says which. Corners are those of
-signoff/busro.limits.toml: ss_hot and ss_cold at 2.7 V with wcs passives, ff_cold at 3.6 V
-with bcs passives.
+The figures below come from the whole sign-off run in `.ci/run` on a clean clone of
+commit 899a5d1: SIGNOFF PASS for signoff/busro.toml (23 of 23 rows met, all three planted
+faults caught) and for signoff/busro_core.toml. The core is simulated from its drawn
+layout, extracted with capacitance only, in every bench that holds it, and the other
+blocks from their schematics. Corners are those of signoff/busro.limits.toml: ss_hot and
+ss_cold at 2.7 V with wcs passives, ff_cold at 3.6 V with bcs passives. The user guide,
+with the trim procedure and the plots, is [doc/datasheet.md](doc/datasheet.md).
 
 | figure (bench) | limit | source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | f after a supply ramp, code 24, MHz (ramp) | 0.75 to 1.25 | extracted core | 0.974 | 0.792 | 0.795 | 1.214 |
 | clk swing into 1 pF, % of VDD (ramp) | at least 90 | extracted core | 100.5 | 100.6 | 100.6 | 100.5 |
+| f after calibration, MHz (model) | 0.99 to 1.01 | model | 1.0050 | 0.9951 | 0.9950 | 0.9993 |
+| calibrated code (model) |  | model | 21 | 4 | 4 | 45 |
+| f at the calibrated code, MHz (model) | 0.99 to 1.01 | extracted core | 1.0047 | 0.9943 | 0.9943 | 0.9991 |
+| model period error, codes 0, 32, 63, % (model) | at most 1 | model, extracted core | 0.055 | 0.079 | 0.073 | 0.049 |
+| model period error, calibrated code, % (model) | design target 0.2 | model, extracted core | 0.030 | 0.077 | 0.072 | 0.022 |
 | trim range above f(24), code 0, % (trim) | at least 25 | extracted core | 32.5 | 32.4 | 31.6 | 32.7 |
 | trim range below f(24), code 63, % (trim) | at least 25 | extracted core | 28.4 | 28.4 | 28.0 | 28.5 |
 | f(0), design check, MHz (trim) | above 1.02 | extracted core | 1.290 | 1.048 | 1.047 | 1.611 |
@@ -38,29 +43,36 @@ with bcs passives.
 | code trimmed at 27 C (temp) |  | extracted core | 21 | 4 | 4 | 44 |
 | f at that code, 27 C, MHz (temp) |  | extracted core | 1.005 | 0.997 | 0.997 | 1.004 |
 | drift from -40 to 105 C at that code, % (temp) | at most 3 | extracted core | 0.61 | 0.29 | 0.29 | 0.91 |
-| duty cycle, code 24, % (osc) | 48 to 52 | extracted core | 50.03 | 50.03 | 50.02 | 50.02 |
+| duty cycle, code 24, % (osc) | 48 to 52 | extracted core | 50.03 | 50.03 | 50.01 | 50.02 |
 | first full period after enable, us (osc) | at most 10 | extracted core | 1.86 | 2.48 | 2.36 | 1.40 |
 | supply current at the corner, uA (osc) |  | extracted core | 65.2 | 46.1 | 44.2 | 84.8 |
 | supply current at 3.3 V, 27 C, uA (osc) | at most 125, stretch 80 | extracted core | 65.2 | 56.8 | 56.8 | 76.7 |
 | supply current with en low, uA (osc) | below 1 | extracted core | 0.37 | 0.17 | 0.30 | 0.58 |
-| turnover spike on tri, mV (osc) | stretch 5 | extracted core | 3.43 | 2.92 | 2.54 | 4.04 |
+| turnover spike on tri, mV (osc) | stretch 5 | extracted core | 3.43 | 2.92 | 2.52 | 4.01 |
 | OTA loop phase margin, codes 0 and 63, deg (loop) | at least 55 | extracted core | 77.8 | 79.4 | 80.1 | 76.2 |
 | buffer loop phase margin, deg (bufloop) | at least 55 | extracted core | 68.9 | 70.2 | 66.9 | 68.3 |
 | rtop error after ramps and enable, % (refstart) | at most 2 | extracted core | 0.030 | 0.048 | 0.017 | 0.022 |
 | period jitter, estimate from .noise, ps (jitter) | stretch, no limit | schematic | 298 | 449 | 397 | 213 |
 
 Over the 20 fixed-seed mismatch samples at tt the duty cycle stays between 49.26 and
-50.96 %. In `.ci/run` on a fresh clone of commit b805c5c, with an empty HOME and 8 cores,
-the spec check of this run took 1110 s and the whole CI 19 minutes 23 s, with every figure
-equal to the ones above. The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
+50.96 %. That CI run took 31 min 15 s on 8 cores, over the 30 minutes aimed at, with the
+sign-off run's flow and its model fault running last at the end of the queue.
+.ci/run now runs both configurations and the tests side by side, with twelve sign-off
+jobs, so that these tails overlap the other runs. The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
 27 C, and the temp bench gives the same figures at both slow corners because it sets the
 temperature itself.
 
-The drawn core is signed off on its own by `signoff run signoff/busro_core.toml`
-(SIGNOFF PASS at commit 6f37b73): zero DRC errors in the kit's KLayout deck, an LVS match
-of 50 devices and 12 ports in netgen, 4220 um2 and 131 fF of wiring. Its branch bench,
-fed from the real reference and bias, gives a duty cycle of 50.04 to 50.09 % from the
-core's own branch currents over the four corners (row core_duty, 48 to 52 %).
+busro_cal, the calibration logic, fails none of the 846 checks of its bench on the model
+(row fsm_bench) and leaves no output unknown after reset with clk_core stopped (row
+fsm_reset). The stock OpenROAD flow routes it in 1121 cells on 50634 um2 with no routing,
+antenna or DRC violation, and with 39.63 ns of setup and 0.117 ns of hold slack over the
+slow and fast Liberty corners with a 5 % derate (flow bench).
+
+The drawn core is signed off on its own by `signoff run signoff/busro_core.toml`: zero
+DRC errors in the kit's KLayout deck, an LVS match of 50 devices and 12 ports in netgen,
+4220 um2 and 131 fF of wiring. Its branch bench, fed from the real reference and bias,
+gives a duty cycle of 50.04 to 50.09 % from the core's own branch currents over the four
+corners (row core_duty, 48 to 52 %).
 
 ![clk and tri at tt](doc/osc_tt.png)
 
@@ -70,10 +82,9 @@ The first plot is drawn by scripts/plot_osc.py from the osc bench at tt
 (`signoff sim signoff/busro.toml osc --corner tt --samples 0`), the second by
 scripts/plot_layout.py (`make layout-plot`). doc/turn_tt.png shows one top turning point
 of tri before and after the steering pairs moved to the mirror drains
-(scripts/plot_turn.py). What is not met or not built stands in signoff/pending. The
-design review is in doc/design_review.rst, the failures met in doc/failures.rst, the runs
-at the corner crossings in doc/crossings.rst and the CPU time of each bench in
-doc/cpu_times.rst.
+(scripts/plot_turn.py). What is not met stands in signoff/pending. The design review is
+in doc/design_review.rst, the failures met in doc/failures.rst, the runs at the corner
+crossings in doc/crossings.rst and the CPU time of each bench in doc/cpu_times.rst.
 
 ## Commands
 

@@ -60,42 +60,43 @@ The calibration logic, busro_cal, in the core domain:
 
 Minimum, typical and maximum are taken over the four corners of the sign-off: tt (3.3 V,
 27 C), ss_hot (ss, wcs passives, 2.7 V, 105 C), ss_cold (ss, wcs, 2.7 V, -40 C) and
-ff_cold (ff, bcs, 3.6 V, -40 C). Typical is tt. The source column says whether a figure
-comes from the real-number model, from the transistors with the core extracted from its
-layout, or from the schematic alone. The runs are:
+ff_cold (ff, bcs, 3.6 V, -40 C). Typical is tt. Every figure comes from the whole
+sign-off run in `.ci/run` on a clean clone of commit 899a5d1 (SIGNOFF PASS), from the
+bench named in the last column. The source column says whether a figure comes from the
+real-number model, from the transistors with the core extracted from its layout, from
+the schematic alone, or from the routed calibration logic.
 
-- A: the whole run `signoff run signoff/busro.toml` at commit 6f37b73, repeated with equal
-  figures by CI at commit 98da3b2. No circuit has changed since.
-- B: the model bench, `make model CORNER=...` at each corner, at commit 872e8c3.
-- C: the OpenROAD flow of busro_cal, `make flow`, at commit 43ea033.
-
-| Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
+| Parameter | Condition | Min | Typ | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Frequency after calibration | on the model | MODEL_FCAL_MIN | MODEL_FCAL_TT | MODEL_FCAL_MAX | MHz | model | B |
-| Frequency at the calibrated code | | CONF_MIN | CONF_TT | CONF_MAX | MHz | extracted core | B |
-| Calibrated code | | 4 | 21 | 45 | | model | B |
-| Calibration time | reset release to done | | 4.67 | 4.70 | ms | model | B |
-| Model period error | codes 0, 32 and 63, worst | | ERR_TT | ERR_MAX | % | model against extracted core | B |
-| Untrimmed frequency | code 24 | 0.792 | 0.974 | 1.214 | MHz | extracted core | A |
-| Frequency at code 0 | | 1.047 | 1.290 | 1.611 | MHz | extracted core | A |
-| Trim range above code 24 | code 0 | 31.6 | 32.5 | 32.7 | % | extracted core | A |
-| Trim range below code 24 | code 63 | 28.0 | 28.4 | 28.5 | % | extracted core | A |
-| Trim step | code 0 to 1, largest | 1.30 | 1.33 | 1.35 | % | model | B |
-| Trim step | code 62 to 63 | 0.71 | 0.72 | 0.73 | % | model | B |
-| Frequency change with VDD | 2.7 to 3.6 V, code 24 | 0.98 | 1.04 | 1.06 | % | extracted core | A |
-| Frequency drift | -40 to 105 C against 27 C, at the code trimmed at 27 C | 0.29 | 0.61 | 0.91 | % | extracted core | A |
-| Duty cycle | code 24 | 50.02 | 50.03 | 50.03 | % | extracted core | A |
-| Duty cycle | 20 mismatch samples at tt | 49.26 | | 50.96 | % | extracted core | A |
-| First full period after enable | | 1.40 | 1.86 | 2.48 | us | extracted core | A |
-| Clock swing into 1 pF | share of VDD | 100.5 | 100.5 | 100.6 | % | extracted core | A |
-| Supply current, running | at the corner | 44.2 | 65.2 | 84.8 | uA | extracted core | A |
-| Supply current, running | 3.3 V and 27 C | 56.8 | 65.2 | 76.7 | uA | extracted core | A |
-| Supply current, en low | | 0.17 | 0.37 | 0.58 | uA | extracted core | A |
-| Turnover step on tri | | 2.54 | 3.43 | 4.04 | mV | extracted core | A |
-| Period jitter, rms | estimate from .noise | 213 | 298 | 449 | ps | schematic | A |
-| busro_cal setup slack | slow and fast Liberty, 5 % derate, 400 ns clock | 39.63 | | | ns | routed netlist | C |
-| busro_cal hold slack | same | 0.117 | | | ns | routed netlist | C |
-| busro_cal size | cells (with fill and taps), core area | | 1121, 50634 | | , um2 | routed layout | C |
+| Frequency after calibration | | 0.9950 | 1.0050 | 1.0050 | MHz | model | model |
+| Frequency at the calibrated code | | 0.9943 | 1.0047 | 1.0047 | MHz | extracted core | model |
+| Calibrated code | | 4 | 21 | 45 | | model | model |
+| Calibration time | reset release to done | 4.67 | 4.67 | 4.70 | ms | model | model |
+| Model period error | codes 0, 32 and 63, worst | 0.049 | 0.055 | 0.079 | % | model against extracted core | model |
+| Model period error | calibrated code | 0.022 | 0.030 | 0.077 | % | model against extracted core | model |
+| Untrimmed frequency | code 24 | 0.792 | 0.974 | 1.214 | MHz | extracted core | ramp, trim |
+| Frequency at code 0 | | 1.047 | 1.290 | 1.611 | MHz | extracted core | trim |
+| Frequency at code 63 | | 0.567 | 0.697 | 0.868 | MHz | extracted core | trim |
+| Trim range above code 24 | code 0 | 31.6 | 32.5 | 32.7 | % | extracted core | trim |
+| Trim range below code 24 | code 63 | 28.0 | 28.4 | 28.5 | % | extracted core | trim |
+| Trim step | code 0 to 1 | 1.30 | 1.33 | 1.35 | % | model | model |
+| Trim step | code 62 to 63 | 0.71 | 0.72 | 0.73 | % | model | model |
+| Frequency change with VDD | 2.7 to 3.6 V, code 24 | 0.98 | 1.04 | 1.06 | % | extracted core | supply |
+| Frequency drift | -40 to 105 C against 27 C, at the code trimmed at 27 C | 0.29 | 0.61 | 0.91 | % | extracted core | temp |
+| Duty cycle | code 24 | 50.01 | 50.03 | 50.03 | % | extracted core | osc |
+| Duty cycle | 20 mismatch samples at tt | 49.26 | | 50.96 | % | extracted core | osc |
+| First full period after enable | | 1.40 | 1.86 | 2.48 | us | extracted core | osc |
+| Clock swing into 1 pF | share of VDD | 100.5 | 100.5 | 100.6 | % | extracted core | ramp |
+| Supply current, running | at the corner | 44.2 | 65.2 | 84.8 | uA | extracted core | osc |
+| Supply current, running | 3.3 V and 27 C | 56.8 | 65.2 | 76.7 | uA | extracted core | osc |
+| Supply current, en low | | 0.17 | 0.37 | 0.58 | uA | extracted core | osc |
+| Turnover step on tri | | 2.52 | 3.43 | 4.01 | mV | extracted core | osc |
+| Reference loop phase margin | codes 0 and 63 | 76.2 | 77.8 | 80.1 | deg | extracted core | loop |
+| Period jitter, rms | estimate from .noise | 213 | 298 | 449 | ps | schematic | jitter |
+| busro_cal setup slack | slow and fast Liberty, 5 % derate, 400 ns clock | 39.63 | | | ns | routed netlist | flow |
+| busro_cal hold slack | same | 0.117 | | | ns | routed netlist | flow |
+| busro_cal size | standard cells without fill and taps | | 1121 | | | routed layout | flow |
+| busro_cal core area | at 30 % utilisation | | 50634 | | um2 | routed layout | flow |
 
 ss_hot and ss_cold give equal figures at 3.3 V and 27 C, because those runs differ only in
 the temperature that the bench then sets itself. The jitter is an estimate, because ngspice
@@ -173,4 +174,5 @@ it from its extraction.
 ![the drawn core](core_layout.png)
 
 The plots on this page are made by scripts/plot_datasheet.py (`make plots`) from the run
-folders of runs A and B, and the layout plot by scripts/plot_layout.py.
+folders of the CI run of commit 899a5d1, and the layout plot by scripts/plot_layout.py
+(`make layout-plot`).
