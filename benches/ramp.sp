@@ -25,22 +25,23 @@ xdut VDD VDD_CORE 0 en trim5 trim4 trim3 trim2 trim1 trim0 clk clk_core busro
 
 .control
 save v(clk) v(clk_core)
-tran 1n 20u 0 5n
+tran 1n 13.5u 0 5n
 let half = vsupply/2
 
-* Frequency over the last settled periods
-meas tran t_s when v(clk)=$&half rise=1 from=12u
-meas tran t_e when v(clk)=$&half rise=5 from=12u
-let f_mhz = 4/(t_e - t_s)*1e-6
+* Frequency over one settled period
+* Rise 2 after 10 us comes by about 12.7 us at 0.75 MHz, the lowest frequency the rows allow.
+meas tran t_s when v(clk)=$&half rise=1 from=10u
+meas tran t_e when v(clk)=$&half rise=2 from=10u
+let f_mhz = 1/(t_e - t_s)*1e-6
 echo "f_mhz = $&f_mhz"
 
 * Swing into 1 pF as a share of VDD
-meas tran clk_max max v(clk) from=12u to=20u
-meas tran clk_min min v(clk) from=12u to=20u
+meas tran clk_max max v(clk) from=10u to=13.5u
+meas tran clk_min min v(clk) from=10u to=13.5u
 let swing_pct = 100*(clk_max - clk_min)/vsupply
 echo "swing_pct = $&swing_pct"
-meas tran core_max max v(clk_core) from=12u to=20u
-meas tran core_min min v(clk_core) from=12u to=20u
+meas tran core_max max v(clk_core) from=10u to=13.5u
+meas tran core_min min v(clk_core) from=10u to=13.5u
 let core_swing_v = core_max - core_min
 echo "core_swing_v = $&core_swing_v"
 .endc

@@ -72,3 +72,12 @@ ramp bench, and their own parallel runs slowed the benches around them (ramp at 
 took 661 s against 397 s before). The flow, whose rows come last, started at 1252 s and
 ended the spec check 187 s after every other bench. The planted fault of the model ran
 its four corners two at a time, 152 s and 180 s.
+
+The second CI run, of commit c6b7a68, ran both configurations and the tests side by side
+with twelve sign-off jobs. The spec check took 1489 s again, the faults 262 s with the
+four corners of the model fault at once, and the whole CI 1781 s. The flow started at
+1243 s and again ended the spec check 186 s after every other bench. Since then the ramp
+bench measures one settled period from 10 us and stops at 13.5 us instead of 20 us (94.6 s
+instead of 152 s at ss_hot), the model bench's whole-oscillator runs stop 1.0 us plus 2.85
+estimated periods after the start, and CI runs twenty-four sign-off jobs, so that the flow
+starts while the simulations still run.

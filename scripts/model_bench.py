@@ -185,10 +185,10 @@ def stop_time(period):
 
     The first rising edge comes after the enable at 0.3 us, the reference start and the
     first ramp from 0 V (three quarters of a period), so the third comes about 2.75
-    periods after the start. The margin covers a start of up to 1 us and a 5 % error
-    in the estimated period.
+    periods after the start. The estimate runs long by its 80 ns of delays, and the
+    margin covers a start of up to 0.8 us.
     """
-    return 1.3e-6 + 2.9 * period
+    return 1.0e-6 + 2.85 * period
 
 
 def estimated_period(c_charge, c_discharge, taps, ich, idis, code):

@@ -55,10 +55,11 @@ with the trim procedure and the plots, is [doc/datasheet.md](doc/datasheet.md).
 | period jitter, estimate from .noise, ps (jitter) | stretch, no limit | schematic | 298 | 449 | 397 | 213 |
 
 Over the 20 fixed-seed mismatch samples at tt the duty cycle stays between 49.26 and
-50.96 %. That CI run took 31 min 15 s on 8 cores, over the 30 minutes aimed at, with the
-sign-off run's flow and its model fault running last at the end of the queue.
-.ci/run now runs both configurations and the tests side by side, with twelve sign-off
-jobs, so that these tails overlap the other runs. The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
+50.96 %. That CI run took 31 min 15 s on 8 cores, over the 30 minutes aimed at, and a second one
+of commit c6b7a68, with the two configurations and the tests side by side, took 29 min
+41 s. In both, the flow, whose rows come last, ran on alone for about three minutes at
+the end of the spec check. .ci/run now gives signoff twenty-four jobs so that the flow
+starts earlier, and the ramp bench stops at 13.5 us (doc/cpu_times.rst). The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
 27 C, and the temp bench gives the same figures at both slow corners because it sets the
 temperature itself.
 
