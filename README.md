@@ -59,7 +59,9 @@ Over the 20 fixed-seed mismatch samples at tt the duty cycle stays between 49.26
 of commit c6b7a68, with the two configurations and the tests side by side, took 29 min
 41 s. In both, the flow, whose rows come last, ran on alone for about three minutes at
 the end of the spec check. .ci/run now gives signoff twenty-four jobs so that the flow
-starts earlier, and the ramp bench stops at 13.5 us (doc/cpu_times.rst). The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
+starts earlier, and the ramp bench stops at 13.5 us (doc/cpu_times.rst).
+
+The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
 27 C, and the temp bench gives the same figures at both slow corners because it sets the
 temperature itself.
 
