@@ -216,20 +216,15 @@ def branch_currents(work, output):
     return taps, ich, idis
 
 
-def capacitances(work, taps, slope):
+def capacitances(work, output, slope):
+    edges = re.search(r"^ramp_edges" + r" (\S+)" * 8 + r"$", output, re.MULTILINE)
+    levels = re.search(r"^ramp_levels (\S+) (\S+)$", output, re.MULTILINE)
+    if not edges or not levels:
+        raise BenchError("the capacitance run printed no ramp edges or levels")
+    t1, t2, t3, t4, t5, t6, t7, t8 = (float(value) for value in edges.groups())
+    vlow, vhigh = (float(value) for value in levels.groups())
     data = read_columns(work / "ramp", 4)
     time, voltage, current = data[:, 0], data[:, 1], data[:, 3]
-    vlow = taps[0] + 0.03
-    vhigh = taps[2] - 0.03
-    span = (vhigh - vlow) / slope
-    t1 = 0.3e-6
-    t2 = t1 + span
-    t3 = t2 + 0.2e-6
-    t4 = t3 + span
-    t5 = t4 + 0.5e-6
-    t6 = t5 + span
-    t7 = t6 + 0.2e-6
-    t8 = t7 + span
     # Stay 20 mV inside the ramp's own ends, where the corners of the ramp settle
     inner = (vlow + 0.02, vhigh - 0.02)
     charge = ramp_capacitance(time, voltage, current, (t1, t2), (t3, t4), slope, *inner)
@@ -237,7 +232,7 @@ def capacitances(work, taps, slope):
     return charge, discharge
 
 
-def turning_delays(work, taps, slope_up):
+def turning_delays(work, taps):
     data = read_columns(work / "turn", 4)
     time, voltage, current = data[:, 0], data[:, 1], data[:, 3]
     top = crossing_time(time, voltage, taps[2], rising=True)
@@ -301,9 +296,9 @@ def main():
 
             # Capacitance on tri at the slope of code 24
             nominal_slope = ich[24, 1] / 2.0e-12
-            folder, _ = run("ceff", "ceff.sp", {"vl_tap": taps[0], "vh_tap": taps[2],
-                                                 "slope": nominal_slope})
-            c_charge, c_discharge = capacitances(folder, taps, nominal_slope)
+            folder, output = run("ceff", "ceff.sp", {"vl_tap": taps[0], "vh_tap": taps[2],
+                                                      "slope": nominal_slope})
+            c_charge, c_discharge = capacitances(folder, output, nominal_slope)
             print(f"c_charge_pf = {c_charge * 1e12:.5f}")
             print(f"c_discharge_pf = {c_discharge * 1e12:.5f}")
 
@@ -323,7 +318,7 @@ def main():
             delay_h, delay_l = [], []
             for code in DELAY_CODES:
                 folder, _ = turns[code].result()
-                top, bottom = turning_delays(folder, taps, ich[code, 2] / c_charge)
+                top, bottom = turning_delays(folder, taps)
                 # Half the time beyond each tap, for the half periods of the model
                 delay_h.append(top * (1.0 + ich[code, 2] / idis[code, 2]) / 2.0)
                 delay_l.append(bottom * (1.0 + idis[code, 0] / ich[code, 0]) / 2.0)

@@ -55,10 +55,24 @@ xcore VDD 0 en_h pg pcas ncas php phpb phn phnb tri dummy core
 .nodeset v(vh)={0.75*vdd} v(vmid)={0.5*vdd} v(vl)={0.25*vdd}
 
 .csparam tend = {tstop}
+.csparam edge1 = {t1}
+.csparam edge2 = {t2}
+.csparam edge3 = {t3}
+.csparam edge4 = {t4}
+.csparam edge5 = {t5}
+.csparam edge6 = {t6}
+.csparam edge7 = {t7}
+.csparam edge8 = {t8}
+.csparam level_low = {vlow}
+.csparam level_high = {vhigh}
 
 .control
 save v(tri) i(vmeas)
 tran 0.5n $&tend 0 2n
 wrdata ramp v(tri) i(vmeas)
+
+* Tell the measurement where the ramps lie
+echo "ramp_edges $&edge1 $&edge2 $&edge3 $&edge4 $&edge5 $&edge6 $&edge7 $&edge8"
+echo "ramp_levels $&level_low $&level_high"
 .endc
 .end
