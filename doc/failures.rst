@@ -114,13 +114,15 @@ Slow comparators
 
 Turning-point window of the model bench
   The first model bench ran 0.41 % long at code 0 at tt (778.6 ns against 775.4 ns on
-  the transistors), while codes 32 and 63 agreed within 0.03 %. A scratch copy of the
+  the transistors, extracted core, ``signoff sim signoff/busro.toml model --corner tt`` at
+  commit 317b33f), while codes 32 and 63 agreed within 0.03 %. A scratch copy of the
   osc_0 run that saved tri showed the ramps within 0.1 % of the model and the time beyond
   each tap about 1 ns shorter than the model's 2 td. Cause: the delay run closed its
   charge balance 120 ns after the crossing, and the source, still forcing tri upward at
   the slope of code 0, had carried it 0.5 V past VH, where the branch currents begin to
   move. Fix: the window closes 50 ns after the crossing and the ramp turns 80 ns after it.
-  The worst disagreement at codes 0, 32 and 63 is then 0.08 % (ss_hot).
+  The worst disagreement at codes 0, 32 and 63 is then 0.08 % (ss_hot, in the CI run of
+  commit 899a5d1).
 
 Operating point of the delay run
   With the crossed-trim-bits fault planted in a copy, the delay run at code 24 at ff_cold
@@ -130,7 +132,8 @@ Operating point of the delay run
   the same to the last printed digit.
 
 Code sweep of the model bench
-  Sweeping the 64 codes with 384 separate operating points took 399 s of CPU at tt, and
+  Sweeping the 64 codes with 384 separate operating points took 399 s of CPU at tt (a
+  scratch run of the first benches/model/dc.sp by hand with ngspice, not kept), and
   most of it went into gmin stepping from a cold start at each point. Fix: one source
   carries the code and behavioural sources turn it into the six gate levels, so each of
-  the six DC sweeps starts cold only once. The sweep takes 12 s.
+  the six DC sweeps starts cold only once. The same scratch run then took 12 s.
