@@ -81,3 +81,11 @@ bench measures one settled period from 10 us and stops at 13.5 us instead of 20 
 instead of 152 s at ss_hot), the model bench's whole-oscillator runs stop 1.0 us plus 2.85
 estimated periods after the start, and CI runs twenty-four sign-off jobs, so that the flow
 starts while the simulations still run.
+
+Three more CI runs on clean clones gave the same figures to the last printed digit:
+1649 s at commit a9e853c (spec 1358 s, faults 263 s) and 1790 s at 8c6a33e (spec 1498 s,
+faults 265 s), both with twenty-four jobs, and 1787 s at 347bbfa (spec 1487 s, faults
+269 s), with every run started at once. In the last one the flow no longer ran on alone,
+and the supply bench at ff_cold ended the spec check. The spec check is therefore bound
+by the total CPU time of its runs on the 8 cores, and the spread of about 140 s between
+runs of the same work is the machine's.

@@ -58,8 +58,11 @@ Over the 20 fixed-seed mismatch samples at tt the duty cycle stays between 49.26
 50.96 %. That CI run took 31 min 15 s on 8 cores, over the 30 minutes aimed at, and a second one
 of commit c6b7a68, with the two configurations and the tests side by side, took 29 min
 41 s. In both, the flow, whose rows come last, ran on alone for about three minutes at
-the end of the spec check. .ci/run now gives signoff twenty-four jobs so that the flow
-starts earlier, and the ramp bench stops at 13.5 us (doc/cpu_times.rst).
+the end of the spec check. After the ramp bench was cut to 13.5 us, CI took 27 min 29 s
+at commit a9e853c and 29 min 50 s at 8c6a33e with twenty-four sign-off jobs, and 29 min
+47 s at 347bbfa, where .ci/run starts every sign-off run at once. The spec check is now
+bound by the machine's CPU, and the whole CI stays within 30 minutes by less than a
+minute (doc/cpu_times.rst).
 
 The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
 27 C, and the temp bench gives the same figures at both slow corners because it sets the
