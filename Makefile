@@ -5,8 +5,9 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/busro.toml
 CORNER ?= tt
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all venv build main test signoff plots sim checks layout layout-plot model params fsm flow clean
+.PHONY: all venv build main test signoff plots sim checks supply-codes bench-times layout layout-plot model params fsm flow wire-loads clean
 
 all: build test
 
@@ -48,6 +49,44 @@ checks: build
 	signoff sim $(CHECKS) rstep --corner $(CORNER) --out build/checks/rstep
 	signoff sim $(CHECKS) levelup --corner $(CORNER) --out build/checks/levelup
 
+# Supply change at the trim range's ends, codes 0 and 63, at the four corners
+# The decks are copies of the supply bench with another code and a run long enough for
+# the lowest frequency at code 63.
+SUPPLY_CODES := build/supply_codes
+supply-codes: build
+	mkdir -p $(SUPPLY_CODES)
+	sed 's/^.param code=24 tstop=5u/.param code=0 tstop=5u/' benches/supply.sp > $(SUPPLY_CODES)/supply_0.sp
+	sed 's/^.param code=24 tstop=5u/.param code=63 tstop=7u/' benches/supply.sp > $(SUPPLY_CODES)/supply_63.sp
+	printf 'include = "signoff/busro.toml"\n[[bench]]\nname = "supply_0"\ndeck = "$(SUPPLY_CODES)/supply_0.sp"\n[[bench]]\nname = "supply_63"\ndeck = "$(SUPPLY_CODES)/supply_63.sp"\n' > $(SUPPLY_CODES)/codes.toml
+	$(MAKE) -k -j4 --no-print-directory $(foreach code,0 63,$(foreach corner,$(MODEL_CORNERS),$(SUPPLY_CODES)/run_$(code)_$(corner)))
+
+$(SUPPLY_CODES)/run_%:
+	signoff sim $(SUPPLY_CODES)/codes.toml supply_$(firstword $(subst _, ,$*)) --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) --samples 0 -j 1 --out $@
+
+# CPU time of every sign-off bench at every corner, and of the mismatch runs
+# Each run takes one core; make runs TIMES_JOBS of them at once.
+TIMES_JOBS ?= 4
+TIMED_BENCHES := ramp slowramp osc trim supply temp loop bufloop refstart jitter model levelup
+TIMED_RUNS := $(foreach bench,$(TIMED_BENCHES),$(foreach corner,$(MODEL_CORNERS),build/times/$(bench)_$(corner))) \
+  build/times/osc_mismatch_tt $(foreach corner,$(MODEL_CORNERS),build/times/levelup_mismatch_$(corner)) \
+  build/times/fsm_none build/times/flow_none
+
+bench-times: build
+	$(MAKE) -k -j$(TIMES_JOBS) --no-print-directory $(TIMED_RUNS)
+	@for run in $(TIMED_RUNS); do printf '%s ' $$(basename $$run); cat $$run.time; done
+
+# Names are BENCH_CORNER, BENCH_mismatch_CORNER (20 samples) or BENCH_none (no corner)
+build/times/%: venv
+	@mkdir -p build/times
+	@name=$*; bench=$${name%%_*}; corner=$${name#*_}; samples=0; \
+	case $$corner in mismatch_*) samples=20; corner=$${corner#mismatch_} ;; none) corner=tt ;; esac; \
+	echo "bench-times: $$bench at $$corner, $$samples samples"; \
+	/usr/bin/time -f '%U %S %e' -o $@.time signoff sim $(CONFIG) $$bench --corner $$corner --samples $$samples -j 1 --out $@ > $@.log 2>&1
+
+# Estimated wire loads of the schematic blocks, rewritten after a block changes
+wire-loads:
+	python3 scripts/wire_loads.py --write
+
 # Drawn core and its plot
 layout: venv
 	$(VENV)/bin/python layout/core.py build/gds/core.gds
@@ -61,7 +100,6 @@ model: build
 
 # Corner tables of the model for the busro_cal bench, made by the model bench
 # The tables are committed, so run this after a change to any block that the model reads.
-MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 params: build
 	for corner in $(MODEL_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
@@ -75,8 +113,8 @@ fsm:
 
 # Block benches at the corner crossings that the locked corners leave out
 CROSSINGS := benches/checks/crossings.toml
-CROSS_CORNERS := ss_cold_typ ff_hot_2v7 ss_hot_bcs ss_cold_bcs ff_cold_wcs
-CROSS_BENCHES := osc latch bufloop comp levelup refstart loop
+CROSS_CORNERS := ss_cold_typ ff_hot_2v7 ss_hot_bcs ss_cold_bcs ff_cold_wcs ff_hot_2v7_bcs
+CROSS_BENCHES := ramp osc latch bufloop comp levelup refstart loop
 CROSS_RUNS := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/cross/$(bench)_$(corner)))
 cross_bench = $(firstword $(subst _, ,$(1)))
 cross_corner = $(patsubst $(call cross_bench,$(1))_%,%,$(1))

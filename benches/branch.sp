@@ -81,7 +81,8 @@ while tap < 3
   let cas_n[tap] = v(tri) - v(xcore.nst)
   let mir_n[tap] = v(xcore.ncm)
 
-  let duty[tap] = 100*idis[tap]/(ich[tap] + idis[tap])
+  * clk is high while tri falls, so its high share is Ich/(Ich + Idis)
+  let duty[tap] = 100*ich[tap]/(ich[tap] + idis[tap])
   let tap = tap + 1
 end
 

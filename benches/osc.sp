@@ -32,7 +32,7 @@ xdut VDD VDD_CORE 0 en trim5 trim4 trim3 trim2 trim1 trim0 clk clk_core busro
 
 .control
 save v(clk) v(xdut.tri) v(xdut.dummy) i(vsup) v(xdut.xcore.pcm) v(xdut.xcore.ncm) v(VDD)
-tran 1n 8.2u 0 5n
+tran 1n 7.5u 0 5n
 let half = vsupply/2
 
 * Supply current while disabled
@@ -48,7 +48,8 @@ echo "t_first_us = $&t_first_us"
 * Period and duty over one cycle
 * The cycle after the first one is already settled to 0.01 ns. Rise 3 comes by
 * about 7.0 us at 0.75 MHz, the lowest frequency the rows allow. The run goes on to
-* 8.2 us, so that the spike measurement finds its fifth and sixth turning points.
+* 7.5 us, a third of a period beyond it, so that the spike measurement finds the
+* turning point after it and three settled ones in all.
 meas tran t_a when v(clk)=$&half rise=2 from=3u
 meas tran t_b when v(clk)=$&half rise=3 from=3u
 meas tran t_fa when v(clk)=$&half fall=1 from=t_a

@@ -36,4 +36,19 @@ XMPE2 pbias en_h VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=
 XMNE1 nbias enb VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNE2 ncas enb VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNE3 ns enb VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* estimated wire loads, 1.3 fF per device terminal
+cw_enb enb VSS 6.5f
+cw_en_h en_h VSS 5.2f
+cw_na na VSS 2.6f
+cw_pg pg VSS 3.9f
+cw_nbias nbias VSS 6.5f
+cw_pcas pcas VSS 9.1f
+cw_nb nb VSS 2.6f
+cw_pbias pbias VSS 5.2f
+cw_ncas ncas VSS 7.8f
+cw_px px VSS 2.6f
+cw_ns ns VSS 6.5f
+cw_nd nd VSS 2.6f
+cw_nx nx VSS 2.6f
 .ends

@@ -28,4 +28,31 @@ XLAT VDD VSS en_h set_h rst_h php phpb phn phnb clk_i latch
 * Clock outputs
 XDRV VDD VSS clk_i clk driver
 XDN VDD_CORE VSS clk_i clk_core level_down
+
+* estimated routes between blocks, 10 fF a net
+cw_en_h en_h VSS 10.0f
+cw_t0_h t0_h VSS 10.0f
+cw_t1_h t1_h VSS 10.0f
+cw_t2_h t2_h VSS 10.0f
+cw_t3_h t3_h VSS 10.0f
+cw_t4_h t4_h VSS 10.0f
+cw_t5_h t5_h VSS 10.0f
+cw_vh vh VSS 10.0f
+cw_vmid vmid VSS 10.0f
+cw_vl vl VSS 10.0f
+cw_pcas pcas VSS 10.0f
+cw_rtop rtop VSS 10.0f
+cw_pg pg VSS 10.0f
+cw_ncas ncas VSS 10.0f
+cw_nbias nbias VSS 10.0f
+cw_pbias pbias VSS 10.0f
+cw_php php VSS 10.0f
+cw_phpb phpb VSS 10.0f
+cw_phn phn VSS 10.0f
+cw_phnb phnb VSS 10.0f
+cw_tri tri VSS 10.0f
+cw_dummy dummy VSS 10.0f
+cw_set_h set_h VSS 10.0f
+cw_rst_h rst_h VSS 10.0f
+cw_clk_i clk_i VSS 10.0f
 .ends busro

@@ -14,4 +14,11 @@ XMN1 bottom en_h VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20
 XC1 vh VSS cap_cmim w=15u l=15u
 XC2 vmid VSS cap_cmim w=15u l=15u
 XC3 vl VSS cap_cmim w=15u l=15u
+
+* estimated wire loads, 1.3 fF per device terminal
+cw_vh vh VSS 3.9f
+cw_vmid vmid VSS 3.9f
+cw_vl vl VSS 3.9f
+cw_bottom bottom VSS 2.6f
+cw_en_h en_h VSS 1.3f
 .ends

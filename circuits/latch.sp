@@ -68,4 +68,30 @@ XMP19 phnb qtd VDD VDD sg13_hv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=
 * drive clk_i with the timing of qt, high in the discharge state
 XMN20 clk_i qb VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP20 clk_i qb VDD VDD sg13_hv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* estimated wire loads, 1.3 fF per device terminal
+cw_enb enb VSS 5.2f
+cw_en_h en_h VSS 2.6f
+cw_n1 n1 VSS 6.5f
+cw_set_h set_h VSS 2.6f
+cw_q q VSS 10.4f
+cw_n1a n1a VSS 2.6f
+cw_rst_h rst_h VSS 2.6f
+cw_qa1 qa1 VSS 2.6f
+cw_qa2 qa2 VSS 2.6f
+cw_qb qb VSS 15.6f
+cw_qt qt VSS 10.4f
+cw_qb1 qb1 VSS 5.2f
+cw_qbd qbd VSS 7.8f
+cw_qt1 qt1 VSS 5.2f
+cw_qtd qtd VSS 7.8f
+cw_php php VSS 3.9f
+cw_ppa ppa VSS 2.6f
+cw_phpb phpb VSS 3.9f
+cw_pba pba VSS 2.6f
+cw_phn phn VSS 3.9f
+cw_pna pna VSS 2.6f
+cw_phnb phnb VSS 3.9f
+cw_nba nba VSS 2.6f
+cw_clk_i clk_i VSS 2.6f
 .ends

@@ -21,12 +21,14 @@ done
 [ -f "$flow_home/Makefile" ] || fail "no ORFS flow in $flow_home"
 
 # Start from an empty work area
-# The flow takes eight threads, because its rows come last in a sign-off run and it then
-# runs while most cores are idle.
+# Take a thread for each core, up to eight, because the flow's rows come last in a sign-off
+# run and it then runs while most cores are idle.
+threads=$(nproc)
+(( threads > 8 )) && threads=8
 rm -rf "$work"
 mkdir -p "$work"
 orfs=(make --no-print-directory --file="$flow_home/Makefile" FLOW_HOME="$flow_home"
-  DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" FLOW_VARIANT=base NUM_CORES=8)
+  DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" FLOW_VARIANT=base NUM_CORES=$threads)
 results=$work/results/ihp-sg13g2/busro_cal/base
 reports=$work/reports/ihp-sg13g2/busro_cal/base
 logs=$work/logs/ihp-sg13g2/busro_cal/base

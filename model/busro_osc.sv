@@ -2,7 +2,10 @@
 `timescale 1ns / 1fs
 
 module busro_osc #(
-  parameter string PARAMS = "busro_params.txt"
+  parameter string PARAMS = "busro_params.txt",
+  // level_up delays of en at tt, in ns
+  parameter real EN_RISE_DELAY = 103.0,
+  parameter real EN_FALL_DELAY = 382.0
 ) (
   input  real        VDD,
   input  real        VDD_CORE,
@@ -96,24 +99,32 @@ module busro_osc #(
     return 1.0 / (half_charge(code) + half_discharge(code));
   endfunction
 
-  wire powered = VDD > VDD_MIN && VDD_CORE > VDD_CORE_MIN && en === 1'b1;
+  // Enable through level_up
+  // The delays are inertial, so a low pulse shorter than their difference never reaches en_h.
+  logic en_h;
+  assign #(EN_RISE_DELAY, EN_FALL_DELAY) en_h = (en === 1'b1);
+
+  wire powered = VDD > VDD_MIN && VDD_CORE > VDD_CORE_MIN && en_h === 1'b1;
+
+  // Stop at once when power or en_h drops
+  always @(negedge powered) disable oscillate.run;
 
   // Clock low in the charge half and high in the discharge half
-  // The first ramp starts from VSS, and the code is read again at every half period.
+  // Every start ramps tri from VSS, and the code is read again at every half period.
   initial begin : oscillate
     real first_ramp;
-    clk = 1'b0;
     forever begin
       clk = 1'b0;
       wait (powered);
-      first_ramp = c_charge * vh * 2.0 / (ich[0][trim] + ich[1][trim]) + td_h[trim];
-      #(first_ramp * 1e9);
-      while (powered) begin
-        clk = 1'b1;
-        #(half_discharge(trim) * 1e9);
-        if (!powered) break;
-        clk = 1'b0;
-        #(half_charge(trim) * 1e9);
+      begin : run
+        first_ramp = c_charge * vh * 2.0 / (ich[0][trim] + ich[1][trim]) + td_h[trim];
+        #(first_ramp * 1e9);
+        forever begin
+          clk = 1'b1;
+          #(half_discharge(trim) * 1e9);
+          clk = 1'b0;
+          #(half_charge(trim) * 1e9);
+        end
       end
     end
   end

@@ -3,6 +3,7 @@ module busro_cal (
   input  logic       clk_core,
   input  logic       clk_ref,
   input  logic       rst_n,
+  input  logic       en,
   input  logic       start,
   input  logic       load,
   input  logic [5:0] trim_in,
@@ -15,8 +16,11 @@ module busro_cal (
   localparam int          SETTLE       = 64;
   localparam int          WINDOW       = 16;
   localparam int          TIMEOUT      = 1024;
+  localparam int          REJECTS      = 3;
   // 16 N = 15625 is exactly 1.000 MHz for N edges in 16 periods of 32.768 kHz
   localparam logic [15:0] TARGET       = 16'd15625;
+  // 1 % of the target less one count
+  localparam logic [15:0] TOLERANCE    = 16'd140;
   localparam logic [11:0] COUNT_MAX    = 12'hfff;
 
   typedef enum logic [2:0] {IDLE, SETTLING, ALIGN, COUNTING, DECIDE, FINISH} state_t;
@@ -71,6 +75,20 @@ module busro_cal (
   wire start_edge = start_sync[1] & ~start_last;
   wire load_level = load_sync[1];
 
+  // Enable drop flag
+  // en low stops clk_core itself, so the flag is set without the clock and read through a
+  // synchroniser. Reset sets it too, and the flag is cleared when a window opens.
+  wire  en_flag_set_n = en & reset_n;
+  logic en_flag, en_flag_clear;
+  logic [1:0] en_flag_sync;
+  always_ff @(posedge clk_core or negedge en_flag_set_n)
+    if (!en_flag_set_n)    en_flag <= 1'b1;
+    else if (en_flag_clear) en_flag <= 1'b0;
+
+  always_ff @(posedge clk_core or negedge reset_n)
+    if (!reset_n) en_flag_sync <= '0;
+    else          en_flag_sync <= {en_flag_sync[0], en_flag};
+
   // Calibration state
   state_t      state;
   phase_t      phase;
@@ -84,6 +102,11 @@ module busro_cal (
   logic [11:0] edge_count;
   logic [11:0] lower_count, upper_count;
   logic [5:0]  lower_code, upper_code;
+  logic [7:0]  cycle_count, cycles_min, cycles_max;
+  logic [1:0]  reject_count;
+  logic        best_valid;
+  logic [11:0] best_count;
+  logic [5:0]  best_code;
 
   // Count plus the next two edges, held at full scale
   function automatic logic [11:0] add_saturated(input logic [11:0] count, input logic [1:0] step);
@@ -106,11 +129,16 @@ module busro_cal (
   // Choice between the bracketing codes
   wire [15:0] lower_error = error_of(lower_count);
   wire [15:0] upper_error = error_of(upper_count);
-  wire [15:0] step_error  = {(lower_count > upper_count) ? lower_count - upper_count
-                                                         : upper_count - lower_count, 4'b0000};
   wire        take_upper  = upper_error < lower_error;
-  wire [15:0] best_error  = take_upper ? upper_error : lower_error;
-  wire [5:0]  best_code   = take_upper ? upper_code : lower_code;
+  wire [15:0] kept_error  = take_upper ? upper_error : lower_error;
+  wire [5:0]  nearer_code = take_upper ? upper_code : lower_code;
+
+  // Window checks: en dropped, or reference periods more than one cycle apart
+  wire [7:0] period_cycles = (cycle_count == 8'hff) ? cycle_count : cycle_count + 8'd1;
+  wire       rejected      = en_flag_sync[1] || cycles_max - cycles_min > 8'd1;
+
+  // Nearest code of the valid windows so far
+  wire       better = !best_valid || error_of(edge_count) < error_of(best_count);
 
   always_ff @(posedge clk_core or negedge reset_n)
     if (!reset_n) begin
@@ -131,7 +159,17 @@ module busro_cal (
       upper_count   <= '0;
       lower_code    <= '0;
       upper_code    <= '0;
+      cycle_count   <= '0;
+      cycles_min    <= '0;
+      cycles_max    <= '0;
+      reject_count  <= '0;
+      best_valid    <= 1'b0;
+      best_count    <= '0;
+      best_code     <= RESET_CODE;
+      en_flag_clear <= 1'b0;
     end else begin
+      en_flag_clear <= 1'b0;
+
       // Reference watchdog, cleared by every reference edge
       if (ref_edge || state == IDLE || state == FINISH)
         timeout_count <= '0;
@@ -152,11 +190,13 @@ module busro_cal (
               trim  <= trim_in;
               state <= FINISH;
             end else begin
-              phase     <= SEARCH;
-              bit_index <= 3'd5;
-              code      <= 6'b100000;
-              trim      <= 6'b100000;
-              state     <= SETTLING;
+              phase        <= SEARCH;
+              bit_index    <= 3'd5;
+              reject_count <= '0;
+              best_valid   <= 1'b0;
+              code         <= 6'b100000;
+              trim         <= 6'b100000;
+              state        <= SETTLING;
               settle_count <= '0;
             end
           end
@@ -172,14 +212,27 @@ module busro_cal (
         // Open the window on a reference edge
         ALIGN: begin
           if (ref_edge) begin
-            edge_count   <= {11'd0, ref_early_half};
-            period_count <= '0;
-            state        <= COUNTING;
+            edge_count    <= {11'd0, ref_early_half};
+            period_count  <= '0;
+            cycle_count   <= '0;
+            cycles_min    <= 8'hff;
+            cycles_max    <= '0;
+            en_flag_clear <= 1'b1;
+            state         <= COUNTING;
           end
         end
 
         // Count both clock edges over 16 reference periods
         COUNTING: begin
+          // Track the shortest and longest reference period in clk_core cycles
+          if (ref_edge) begin
+            cycle_count <= '0;
+            if (period_cycles < cycles_min) cycles_min <= period_cycles;
+            if (period_cycles > cycles_max) cycles_max <= period_cycles;
+          end else begin
+            cycle_count <= period_cycles;
+          end
+
           if (ref_edge && period_count == 5'(WINDOW - 1)) begin
             edge_count <= add_saturated(edge_count, 2'd2) - {11'd0, ref_early_half};
             state      <= DECIDE;
@@ -194,44 +247,60 @@ module busro_cal (
         DECIDE: begin
           state        <= SETTLING;
           settle_count <= '0;
-          case (phase)
-            SEARCH: begin
-              // A higher code is a larger resistor and a lower frequency
-              if (bit_index != 3'd0) begin
-                bit_index <= bit_index - 3'd1;
-                code      <= kept_code | (6'd1 << (bit_index - 3'd1));
-                trim      <= kept_code | (6'd1 << (bit_index - 3'd1));
-              end else begin
-                phase      <= LOWER;
-                lower_code <= (kept_code == 6'd63) ? 6'd62 : kept_code;
-                upper_code <= (kept_code == 6'd63) ? 6'd63 : kept_code + 6'd1;
-                trim       <= (kept_code == 6'd63) ? 6'd62 : kept_code;
+          reject_count <= rejected ? reject_count + 2'd1 : 2'd0;
+
+          // Keep the nearest code of the valid windows
+          if (!rejected && better) begin
+            best_valid <= 1'b1;
+            best_count <= edge_count;
+            best_code  <= trim;
+          end
+
+          // Measure a rejected window again, and give up after three in a row
+          if (rejected) begin
+            if (reject_count == 2'(REJECTS - 1)) begin
+              trim  <= best_valid ? best_code : RESET_CODE;
+              done  <= 1'b1;
+              fail  <= 1'b1;
+              phase <= SEARCH;
+              state <= FINISH;
+            end
+          end else begin
+            case (phase)
+              SEARCH: begin
+                // A higher code is a larger resistor and a lower frequency
+                if (bit_index != 3'd0) begin
+                  bit_index <= bit_index - 3'd1;
+                  code      <= kept_code | (6'd1 << (bit_index - 3'd1));
+                  trim      <= kept_code | (6'd1 << (bit_index - 3'd1));
+                end else begin
+                  phase      <= LOWER;
+                  lower_code <= (kept_code == 6'd63) ? 6'd62 : kept_code;
+                  upper_code <= (kept_code == 6'd63) ? 6'd63 : kept_code + 6'd1;
+                  trim       <= (kept_code == 6'd63) ? 6'd62 : kept_code;
+                end
               end
-            end
-            LOWER: begin
-              lower_count <= edge_count;
-              phase       <= UPPER;
-              trim        <= upper_code;
-            end
-            default: begin
-              upper_count <= edge_count;
-              state       <= FINISH;
-            end
-          endcase
+              LOWER: begin
+                lower_count <= edge_count;
+                phase       <= UPPER;
+                trim        <= upper_code;
+              end
+              default: begin
+                upper_count <= edge_count;
+                state       <= FINISH;
+              end
+            endcase
+          end
         end
 
-        // Keep the nearer code, or the reset code when the target is out of reach
+        // Keep the nearer code, and flag it when it misses the target by more than 1 %
         FINISH: begin
           if (!done) begin
             done <= 1'b1;
             if (phase == UPPER) begin
               phase <= SEARCH;
-              if (best_error > step_error) begin
-                trim <= RESET_CODE;
-                fail <= 1'b1;
-              end else begin
-                trim <= best_code;
-              end
+              trim  <= nearer_code;
+              fail  <= kept_error > TOLERANCE;
             end
           end
           if (start_edge) begin

@@ -335,6 +335,7 @@ def main():
             model, trim, done, fail, f_cal = calibrate(work, params_path, vdd)
             print(f"calibrated code {trim}, done {done}, fail {fail}")
             print(f"code_cal = {trim}")
+            print(f"cal_fail = {fail}")
             print(f"f_cal_mhz = {f_cal:.6f}")
 
             # Transistors at the chosen code

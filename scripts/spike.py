@@ -8,7 +8,8 @@ import numpy as np
 
 GUARD = 40e-9
 SPAN = 200e-9
-SETTLE_POINTS = 4
+SETTLE_POINTS = 2
+MIN_POINTS = 3
 
 
 def load_wave(path):
@@ -63,8 +64,8 @@ def spike_mv(time, tri):
     points = turning_points(time, tri)[SETTLE_POINTS:]
     values = [deviation(time, tri, index, top) for index, top in points]
     values = [value for value in values if value is not None]
-    if len(values) < 2:
-        raise SystemExit("spike: fewer than two settled turning points")
+    if len(values) < MIN_POINTS:
+        raise SystemExit(f"spike: {len(values)} settled turning points, fewer than {MIN_POINTS}")
     return 1e3 * max(values)
 
 

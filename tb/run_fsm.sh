@@ -33,26 +33,36 @@ for corner in $corners; do
   done
 done
 
-# Two tables from tt with both capacitors scaled so that code 32 runs at a chosen
-# frequency, by the model's half periods: each ramp is C (vh - vl) (1/I_vl + 4/I_vmid + 1/I_vh) / 6,
-# and each half period adds td_h and td_l
-for variant in high:1.05e6 near:1.003e6; do
-  name=${variant%%:*}
-  target=${variant##*:}
-  scale=$(awk -v target="$target" '
+# Tables with both capacitors scaled so that one code runs at a chosen frequency, by the
+# model's half periods: each ramp is C (vh - vl) (1/I_vl + 4/I_vmid + 1/I_vh) / 6, and each
+# half period adds td_h and td_l
+scale_to() {
+  local source=$1 code=$2 target=$3 output=$4 scale
+  scale=$(awk -v code="$code" -v target="$target" '
     $1 == "vh" { vh = $2 } $1 == "vl" { vl = $2 }
     $1 == "c_charge" { cc = $2 } $1 == "c_discharge" { cd = $2 }
-    $1 == "code" && $2 == 32 {
+    $1 == "code" && $2 == code {
       charge = (1 / $3 + 4 / $4 + 1 / $5) / 6; discharge = (1 / $6 + 4 / $7 + 1 / $8) / 6
       delays = 2 * ($9 + $10); found = 1 }
     END {
       if (!found) exit 1
       ramps = (vh - vl) * (cc * charge + cd * discharge)
-      printf "%.9f\n", (1 / target - delays) / ramps }' model/params/tt.txt)
-  awk -v scale="$scale" -v target="$target" '
-    NR == 1 { print "# tt.txt with c_charge and c_discharge times " scale ", code 32 near " target " Hz" }
+      printf "%.9f\n", (1 / target - delays) / ramps }' "$source")
+  awk -v scale="$scale" -v code="$code" -v target="$target" -v name="$(basename "$source")" '
+    NR == 1 { print "# " name " with c_charge and c_discharge times " scale ", code " code " near " target " Hz" }
     $1 == "c_charge" || $1 == "c_discharge" { printf "%s %.9e\n", $1, $2 * scale; next }
-    { print }' model/params/tt.txt > "$work/tables/tt_f32_$name.txt"
+    { print }' "$source" > "$output"
+}
+
+# Two from tt with code 32 near 1 MHz
+scale_to model/params/tt.txt 32 1.05e6 "$work/tables/tt_f32_high.txt"
+scale_to model/params/tt.txt 32 1.003e6 "$work/tables/tt_f32_near.txt"
+
+# Three from each corner at the ends of the trim range, just outside and just inside 1 %
+for corner in $corners; do
+  scale_to "model/params/$corner.txt" 0 0.988e6 "$work/tables/${corner}_f0_low.txt"
+  scale_to "model/params/$corner.txt" 0 0.9905e6 "$work/tables/${corner}_f0_near.txt"
+  scale_to "model/params/$corner.txt" 63 1.012e6 "$work/tables/${corner}_f63_high.txt"
 done
 
 # Read one 'NAME = N' line from a log: exactly one, with a whole number

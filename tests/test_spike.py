@@ -82,6 +82,14 @@ def test_bad_file_fails(case):
     assert "spike_mv" not in result.stdout
 
 
+def test_two_settled_points_fail():
+    print("too short a window")
+    time, tri = triangle(periods=12)
+    keep = time < 2.6e-6
+    with pytest.raises(SystemExit):
+        spike.spike_mv(time[keep], tri[keep])
+
+
 def test_flat_wave_fails():
     print("no turning points")
     time = np.arange(0, 10e-6, 1e-9)
