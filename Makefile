@@ -7,7 +7,7 @@ CONFIG := signoff/busro.toml
 CORNER ?= tt
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all venv build main test signoff plots sim checks supply-codes bench-times layout layout-plot model params fsm flow wire-loads clean
+.PHONY: all venv build main test signoff plots sim checks supply-codes temp-curve bench-times layout layout-plot model params fsm flow wire-loads clean
 
 all: build test
 
@@ -39,8 +39,13 @@ signoff: build
 	signoff run signoff/busro_core.toml
 
 # Datasheet plots from the spec folder of the whole sign-off run
+# The temperature plot takes the seven temperatures of make temp-curve where they are there.
 plots: venv
-	python3 scripts/plot_datasheet.py build/signoff/busro/spec doc
+	if [ -d $(TEMP_CURVE)/logs ]; then \
+	  python3 scripts/plot_datasheet.py build/signoff/busro/spec doc $(TEMP_CURVE)/logs; \
+	else \
+	  python3 scripts/plot_datasheet.py build/signoff/busro/spec doc; \
+	fi
 
 # Design checks outside the rows: copy ratio over supply, rtop step, level shifter
 CHECKS := benches/checks/checks.toml
@@ -62,6 +67,21 @@ supply-codes: build
 
 $(SUPPLY_CODES)/run_%:
 	signoff sim $(SUPPLY_CODES)/codes.toml supply_$(firstword $(subst _, ,$*)) --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) --samples 0 -j 1 --out $@
+
+# Frequency at seven temperatures at the code trimmed at 27 C, at the four corners
+# The deck is a copy of the temp bench with four more temperatures after the three of its row.
+TEMP_CURVE := build/temp_curve
+temp-curve: build
+	mkdir -p $(TEMP_CURVE)
+	sed -e 's/^let ftemp = vector(3)/let ftemp = vector(7)/' -e 's/^foreach tc 27 -40 105$$/foreach tc 27 -40 105 -20 0 50 80/' benches/temp.sp > $(TEMP_CURVE)/tempcurve.sp
+	grep -q '^foreach tc 27 -40 105 -20 0 50 80$$' $(TEMP_CURVE)/tempcurve.sp
+	printf 'include = "signoff/busro.toml"\n[[bench]]\nname = "tempcurve"\ndeck = "$(TEMP_CURVE)/tempcurve.sp"\n' > $(TEMP_CURVE)/curve.toml
+	$(MAKE) -k -j4 --no-print-directory $(foreach corner,$(MODEL_CORNERS),$(TEMP_CURVE)/run_$(corner))
+
+$(TEMP_CURVE)/run_%:
+	signoff sim $(TEMP_CURVE)/curve.toml tempcurve --corner $* --samples 0 -j 1 --out $@
+	mkdir -p $(TEMP_CURVE)/logs/$*
+	cp $@/spec/tempcurve/$*/run.log $(TEMP_CURVE)/logs/$*/run.log
 
 # CPU time of every sign-off bench at every corner, and of the mismatch runs
 # Each run takes one core; make runs TIMES_JOBS of them at once.

@@ -137,3 +137,23 @@ Code sweep of the model bench
   most of it went into gmin stepping from a cold start at each point. Fix: one source
   carries the code and behavioural sources turn it into the six gate levels, so each of
   the six DC sweeps starts cold only once. The same scratch run then took 12 s.
+
+Trip of level_up at high VDD
+  At ss, -40 C, VDD 3.6 V and VDD_CORE 1.08 V a high input first passed at a core supply
+  of 1.058 V, 22 mV under the lowest VDD_CORE, with 389 ns of delay. Cause: the leaker
+  XMP4 sees the whole of VDD - VDD_CORE as gate drive at high VDD, and the 0.5u/3u
+  pull-downs barely beat it. Fix: pull-downs of 1u/2u, about three times stronger, with
+  the leaker, the cross pair and the MIM tie unchanged. The levelup bench now runs one
+  instance at the corner's VDD and one at 3.6 V, and row core_trip holds the higher trip
+  at or under 0.98 V and the lower at or over 0.6 V over 20 mismatch samples at each
+  corner. Over those samples the trip is 0.727 V at the lowest (ss_hot) and 0.930 V at the
+  highest (ss_cold at 3.6 V), from ``signoff sim benches/checks/checks.toml levelup
+  --corner CORNER --samples 20`` with level_up as committed in a9a5014.
+
+Too few turning points for the spike
+  scripts/spike.py skipped four turning points after enable and found exactly two settled
+  ones at ss_hot, so one more could not be compared. Cause: the osc bench's window was
+  sized for the duty measurement only. Fix: the first top turning point is the only
+  unsettled one (10.7 mV against 3.5 to 3.8 mV for all later ones in the osc bench at
+  tt, with the wire loads in place and the comparators before their repair), so spike.py skips two and needs at least three; the osc run ends at
+  7.5 us, a third of a period after rise 3 at 0.75 MHz.

@@ -25,7 +25,7 @@ set_output_delay {*}$outside [expr {0.2 * $period}] [all_outputs]
 # Asynchronous inputs into their first synchroniser stage
 # A bound of one tenth of the period keeps the wires to the synchronisers short, and the
 # hold check is dropped because these inputs have no relation to clk_core.
-set async_inputs [get_ports {clk_ref rst_n start load}]
+set async_inputs [get_ports {clk_ref rst_n en start load}]
 set_input_delay -clock clk_core 0 $async_inputs
 set_max_delay -ignore_clock_latency [expr {0.1 * $period}] -from $async_inputs
 set_false_path -hold -from $async_inputs

@@ -4,8 +4,8 @@
 module busro_osc #(
   parameter string PARAMS = "busro_params.txt",
   // level_up delays of en at tt, in ns
-  parameter real EN_RISE_DELAY = 103.0,
-  parameter real EN_FALL_DELAY = 382.0
+  parameter real EN_RISE_DELAY = 34.0,
+  parameter real EN_FALL_DELAY = 373.0
 ) (
   input  real        VDD,
   input  real        VDD_CORE,

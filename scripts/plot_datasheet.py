@@ -28,6 +28,7 @@ CHECK_CODES = (0, 32, 63)
 SUPPLY_VOLTS = (2.7, 3.0, 3.3, 3.6)
 SUPPLY_CODE = 24
 TEMPERATURES = (-40, 27, 105)
+CURVE_TEMPERATURES = (-40, -20, 0, 27, 50, 80, 105)
 BAND_MHZ = (0.99, 1.01)
 BEFORE_ENABLE = 0.5e-6
 AFTER_ENABLE = 5e-6
@@ -176,12 +177,12 @@ def supply_volts(token, what, path):
     return value
 
 
-def read_temp(folder):
+def read_temp(folder, temperatures=TEMPERATURES):
     """Frequency at each temperature in MHz at the code trimmed at 27 C, and that code."""
     log = Path(folder) / "run.log"
     text = read_text(log)
     rows = keyed_lines(text, r"f at (?!code)", r"f at (\S+) C: (\S+) MHz", log)
-    mhz = sweep(rows, TEMPERATURES, celsius, "temperature", log)
+    mhz = sweep(rows, temperatures, celsius, "temperature", log)
     code = code_number(figuretext(text, "code_27", log), "code_27", log)
     return mhz, code
 
@@ -192,9 +193,9 @@ def celsius(token, what, path):
     return int(token)
 
 
-def drift_pct(mhz):
-    """Frequency at each of TEMPERATURES against the one at 27 C, in percent."""
-    reference = mhz[TEMPERATURES.index(27)]
+def drift_pct(mhz, temperatures=TEMPERATURES):
+    """Frequency at each temperature against the one at 27 C, in percent."""
+    reference = mhz[temperatures.index(27)]
     return 100 * (np.asarray(mhz) / reference - 1)
 
 
@@ -302,14 +303,14 @@ def plot_supply(supplies, path, spec):
     save(figure, axis, path, spec)
 
 
-def plot_temp(temps, path, spec):
+def plot_temp(temps, temperatures, path, spec):
     figure, axis = new_figure()
     for corner, (mhz, code) in temps.items():
         colour, marker, line = STYLES[corner]
-        axis.plot(TEMPERATURES, drift_pct(mhz), color=colour, marker=marker, linestyle=line,
-                  label=f"{corner}\ncode {code}")
+        axis.plot(temperatures, drift_pct(mhz, temperatures), color=colour, marker=marker,
+                  linestyle=line, label=f"{corner}\ncode {code}")
     axis.axhline(0, color="0.5", linewidth=0.8)
-    axis.set_xticks(TEMPERATURES)
+    axis.set_xticks(temperatures)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("f / f(27 C) - 1 (%)")
     axis.set_title("Frequency against temperature at the code trimmed at 27 C\n"
@@ -342,17 +343,27 @@ def plot_top(offset_ns, level_mv, path, spec):
 
 
 def main(argv):
-    """Draw the datasheet plots of the spec folder argv[1] into argv[2]."""
-    if len(argv) != 3:
-        raise SystemExit("usage: plot_datasheet.py SPEC OUTDIR")
+    """Draw the datasheet plots of the spec folder argv[1] into argv[2].
+
+    A third folder, with a run.log of make temp-curve for each corner, gives the
+    temperature plot its seven temperatures.
+    """
+    if len(argv) not in (3, 4):
+        raise SystemExit("usage: plot_datasheet.py SPEC OUTDIR [CURVE]")
     spec, outdir = Path(argv[1]), Path(argv[2])
-    if not spec.is_dir():
-        fail(f"{spec} is not a folder")
+    for folder in argv[1:2] + argv[3:]:
+        if not Path(folder).is_dir():
+            fail(f"{folder} is not a folder")
 
     # Read every input before the first plot
     models = {corner: read_model(spec / "model" / corner) for corner in CORNERS}
     supplies = {corner: read_supply(spec / "supply" / corner) for corner in CORNERS}
-    temps = {corner: read_temp(spec / "temp" / corner) for corner in CORNERS}
+    if len(argv) == 4:
+        temperatures = CURVE_TEMPERATURES
+        temps = {corner: read_temp(Path(argv[3]) / corner, temperatures) for corner in CORNERS}
+    else:
+        temperatures = TEMPERATURES
+        temps = {corner: read_temp(spec / "temp" / corner) for corner in CORNERS}
     taps = read_taps(spec / "model" / "tt" / "command.log")
     enable = read_enable(spec / "osc" / "tt" / "run.sp")
     wave = spec / "osc" / "tt" / "tri.txt"
@@ -364,7 +375,7 @@ def main(argv):
     outdir.mkdir(parents=True, exist_ok=True)
     plot_code(models, outdir / "freq_code.png", spec)
     plot_supply(supplies, outdir / "freq_supply.png", spec)
-    plot_temp(temps, outdir / "freq_temp.png", spec)
+    plot_temp(temps, temperatures, outdir / "freq_temp.png", spec)
     plot_start(offset_us, tri, taps, outdir / "startup_tt.png", spec)
     plot_top(offset_ns, level_mv, outdir / "turning_tt.png", spec)
 

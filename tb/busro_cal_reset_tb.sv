@@ -6,6 +6,7 @@ module busro_cal_reset_tb;
   // Copies: clk_core held low, held high or never driven from time 0, and clk_core
   // stopped low or high after a release. In the three never-clocked copies every other
   // input is left unknown, as at power-up, and rst_n goes from unknown to low at 5 ns.
+  // In the stopping copies en drops during the run, and again with clk_core stopped.
 
   localparam real CLK_HALF   = 500.0;               // ns, 1 MHz
   localparam real REF_PERIOD = 30517.578125;        // ns, 32.768 kHz
@@ -19,22 +20,23 @@ module busro_cal_reset_tb;
   logic clk_stop_high  = 1'b0;
   logic clk_ref        = 1'b0;
   logic clk_ref_x;                                  // never driven
-  logic start_x, load_x;                            // never driven
+  logic start_x, load_x, en_x;                      // never driven
+  logic en_stop        = 1'b1;
   logic [5:0] trim_in_x;                            // never driven
 
   logic [5:0] trim [5];
   logic       done [5];
   logic       fail [5];
 
-  busro_cal never_low (.clk_core(clk_never_low), .clk_ref(clk_ref_x), .rst_n(rst_never),
+  busro_cal never_low (.clk_core(clk_never_low), .clk_ref(clk_ref_x), .rst_n(rst_never), .en(en_x),
     .start(start_x), .load(load_x), .trim_in(trim_in_x), .trim(trim[0]), .done(done[0]), .fail(fail[0]));
-  busro_cal never_high (.clk_core(clk_never_high), .clk_ref(clk_ref_x), .rst_n(rst_never),
+  busro_cal never_high (.clk_core(clk_never_high), .clk_ref(clk_ref_x), .rst_n(rst_never), .en(en_x),
     .start(start_x), .load(load_x), .trim_in(trim_in_x), .trim(trim[1]), .done(done[1]), .fail(fail[1]));
-  busro_cal never_x (.clk_core(clk_never_x), .clk_ref(clk_ref_x), .rst_n(rst_never),
+  busro_cal never_x (.clk_core(clk_never_x), .clk_ref(clk_ref_x), .rst_n(rst_never), .en(en_x),
     .start(start_x), .load(load_x), .trim_in(trim_in_x), .trim(trim[2]), .done(done[2]), .fail(fail[2]));
-  busro_cal stop_low (.clk_core(clk_stop_low), .clk_ref(clk_ref), .rst_n(rst_stop),
+  busro_cal stop_low (.clk_core(clk_stop_low), .clk_ref(clk_ref), .rst_n(rst_stop), .en(en_stop),
     .start(1'b0), .load(1'b0), .trim_in(6'd0), .trim(trim[3]), .done(done[3]), .fail(fail[3]));
-  busro_cal stop_high (.clk_core(clk_stop_high), .clk_ref(clk_ref), .rst_n(rst_stop),
+  busro_cal stop_high (.clk_core(clk_stop_high), .clk_ref(clk_ref), .rst_n(rst_stop), .en(en_stop),
     .start(1'b0), .load(1'b0), .trim_in(6'd0), .trim(trim[4]), .done(done[4]), .fail(fail[4]));
 
   int unknown_outputs = 0;
@@ -97,6 +99,10 @@ module busro_cal_reset_tb;
     // Clock running through a release and into a calibration, then stopped
     #(20.0 * CLK_HALF);
     rst_stop = 1'b1;
+    wait (cycles_low == 150 && cycles_high == 150);
+    en_stop = 1'b0;
+    #(6.0 * CLK_HALF);
+    en_stop = 1'b1;
     wait (cycles_low == 300 && cycles_high == 300);
     run_low  = 1'b0;
     run_high = 1'b0;
@@ -107,7 +113,11 @@ module busro_cal_reset_tb;
     rst_stop = 1'b0;
     #1.0;
     for (int copy = 3; copy < 5; copy++) check_copy(copy, "1 ns after reset, clk_core stopped");
-    #(200.0 * CLK_HALF);
+    #(100.0 * CLK_HALF);
+    en_stop = 1'b0;
+    #(4.0 * CLK_HALF);
+    en_stop = 1'b1;
+    #(96.0 * CLK_HALF);
     for (int copy = 3; copy < 5; copy++) check_copy(copy, "100 us after reset, clk_core stopped");
     for (int copy = 0; copy < 3; copy++) check_copy(copy, "at the end");
 

@@ -10,7 +10,7 @@ module busro_model_tb #(
   localparam int  REF_LIMIT = 400;
 
   logic       clk_ref = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic       clk, clk_core, done, fail;
   logic [5:0] trim;
 
@@ -20,7 +20,7 @@ module busro_model_tb #(
     .clk(clk), .clk_core(clk_core));
 
   busro_cal calibration (
-    .clk_core(clk_core), .clk_ref(clk_ref), .rst_n(rst_n), .start(1'b0), .load(1'b0),
+    .clk_core(clk_core), .clk_ref(clk_ref), .rst_n(rst_n), .en(1'b1), .start(1'b0), .load(1'b0),
     .trim_in(6'd0), .trim(trim), .done(done), .fail(fail));
 
   // Reference clock, 32.768 kHz
@@ -30,8 +30,9 @@ module busro_model_tb #(
     int      periods;
     realtime first, last;
 
-    // Print the model at every code
+    // Assert reset once every process waits on it, and print the model at every code
     #1;
+    rst_n = 1'b0;
     for (int code = 0; code < 64; code++)
       $display("model_code %0d %.9e", code, oscillator.frequency(code));
 

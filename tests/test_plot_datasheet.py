@@ -151,6 +151,23 @@ def test_temp_and_drift(tmp_path):
     assert datasheet.drift_pct(mhz) == pytest.approx([2.0, 0.0, -3.0])
 
 
+def test_temperature_curve(tmp_path):
+    print("seven temperatures from make temp-curve")
+    copy("datasheet_temp_curve.log", tmp_path / "run.log")
+    mhz, code = datasheet.read_temp(tmp_path, datasheet.CURVE_TEMPERATURES)
+    assert code == 21
+    assert mhz == pytest.approx([1.02, 1.01, 1.004, 1.00, 0.995, 0.985, 0.97])
+    assert datasheet.drift_pct(mhz, datasheet.CURVE_TEMPERATURES) == pytest.approx(
+        [2.0, 1.0, 0.4, 0.0, -0.5, -1.5, -3.0])
+
+
+def test_curve_missing_a_temperature_fails(tmp_path):
+    print("three temperatures where seven are expected")
+    copy("datasheet_temp.log", tmp_path / "run.log")
+    with pytest.raises(SystemExit, match="no frequency at temperature -20"):
+        datasheet.read_temp(tmp_path, datasheet.CURVE_TEMPERATURES)
+
+
 def test_garbled_temp_fails(tmp_path):
     print("temperature that is not a number")
     copy("datasheet_temp_garbled.log", tmp_path / "run.log")

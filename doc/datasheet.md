@@ -49,12 +49,13 @@ The calibration logic, busro_cal, in the core domain:
 | clk_core | in | clock from busro |
 | clk_ref | in | 32.768 kHz reference, asynchronous |
 | rst_n | in | reset, active low, asserted asynchronously and released on clk_core |
+| en | in | the enable of busro, asynchronous, and a drop marks the window in progress to be measured again |
 | start | in | a rising edge runs a calibration, asynchronous |
 | load | in | while high, a run loads trim_in instead of calibrating, asynchronous |
 | trim_in[5:0] | in | stored code, stable while load is high |
 | trim[5:0] | out | code to busro, 24 from reset |
 | done | out | the run has ended and trim holds its final code |
-| fail | out | the run ended without reaching 1 MHz, and trim holds 24 |
+| fail | out | the run ended more than 1 % from 1 MHz, or without a reference (trim then holds 24) |
 
 ## Electrical characteristics
 
@@ -115,18 +116,29 @@ busro_cal then trims it to 1 MHz against clk_ref:
    window then opens on the next rising edge of clk_ref and closes 16 reference periods
    later (488.3 us). Both edges of clk_core are counted, so 1.000 MHz is 976.56 counts, and
    the count N is compared as 16 N against 15625 with no rounding.
-4. Six windows search the code from its MSB. A higher code is a larger R and a lower
-   frequency. Two more windows measure the two codes that bracket 1 MHz, and the nearer
-   one is kept. The error is then at most half a step (0.68 % at code 0) plus one count
-   (0.1 %).
-5. After the eighth window, about 4.7 ms from reset at 1 MHz, done rises and trim holds the
-   code.
+4. A window counts only if the oscillator ran undisturbed. It is measured again at the
+   same code when en was low at any time since it opened, or when two of its reference
+   periods differ by more than one clk_core cycle, as a glitch on clk_ref makes them.
+5. Six valid windows search the code from its MSB. A higher code is a larger R and a lower
+   frequency. Two more measure the two codes that bracket 1 MHz, and the nearer one is
+   kept. The error is then at most half a step (0.68 % at code 0) plus one count (0.1 %).
+6. After the eighth valid window, about 4.7 ms from reset at 1 MHz, done rises and trim
+   holds the code. Each window measured again adds about 0.55 ms.
 
-fail rises with done, and trim returns to 24, in two cases:
-- no rising edge of clk_ref arrives within 1024 clk_core cycles (the reference is missing
-  or has stopped);
-- the kept code is still more than one step from 1 MHz, which happens when 1 MHz lies
-  beyond code 0 or code 63.
+busro_cal must see the same en as busro. en low stops clk_core, so busro_cal holds its
+state until the clock runs again. It still notes the drop without a clock, which is why
+en is one of its inputs.
+
+fail rises with done in three cases:
+- The kept code leaves 16 N more than 140 from 15625 (1 % less one count). This happens
+  when 1 MHz lies near or beyond code 0 or code 63. trim keeps that code, because it is
+  the nearest to 1 MHz that the part can reach. Because the limit sits one count inside
+  1 %, a part that ends just inside it (0.990 to 0.992 or 1.008 to 1.010 MHz) can report
+  fail too, depending on how its count rounds.
+- Three windows in a row fail the check of step 4. trim holds the code of the valid window
+  nearest 1 MHz so far, or 24 if no window was valid.
+- No rising edge of clk_ref arrives within 1024 clk_core cycles, because the reference is
+  missing or has stopped. trim returns to 24.
 
 After a run with done high and fail low, you can read trim and store it. At the next
 power-up, hold load high with the stored code on trim_in before rst_n rises (or before a
@@ -135,8 +147,9 @@ with no window counted, so the clock is trimmed about 4.7 ms sooner. A stored co
 only at the temperature and supply where it was found. The drift over -40 to 105 C at a
 fixed code is at most 0.91 %, and over 2.7 to 3.6 V at most 1.06 %.
 
-If fail rises, the clock runs untrimmed at code 24. Check that clk_ref is running, then
-pulse start to calibrate again, or load a code stored from an earlier run.
+If fail rises, trim is either the nearest code that was found or the untrimmed code 24.
+Check that clk_ref is running and that en stays high during the run, then pulse start to
+calibrate again, or load a code stored from an earlier run.
 
 ## Start-up and enable
 
