@@ -1,15 +1,14 @@
 * NMOS-input comparator
 .subckt comp_h VDD VSS en_h nbias tri vh set_h
 
-* tail, seven nbias units with enable switch
-* Seven units give about 11.9 uA at tt, which is the only current drawn while tri is away from vh.
+* tail, six nbias units with enable switch
+* Six units give about 9.8 uA at tt, which is the only current drawn while tri is away from vh.
 XMT1 ts nbias VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMT2 ts nbias VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMT3 ts nbias VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMT4 ts nbias VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMT5 ts nbias VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMT6 ts nbias VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMT7 ts nbias VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 XMEN tail en_h ts VSS sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -32,10 +31,10 @@ XMP2A xa a VDD VDD sg13_hv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.
 XMNDA xa xa VSS VSS sg13_hv_nmos w=0.4u l=0.6u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * output stage
-* Push-pull, so it draws no idle current. 1.72u against 3.6u puts the trip
-* 1.6 mV below vh at tt.
-XMN3 y xa VSS VSS sg13_hv_nmos w=1.72u l=0.6u as=0.5848p ad=0.5848p ps=4.12u pd=4.12u
-XMP3 y b VDD VDD sg13_hv_pmos w=3.6u l=0.5u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+* Push-pull, so it draws no idle current. 1.15u against 2.4u centres the trip
+* within 1 mV of vh at tt; the trip moves about 2 mV per 0.1u of XMN3.
+XMN3 y xa VSS VSS sg13_hv_nmos w=1.15u l=0.6u as=0.391p ad=0.391p ps=2.98u pd=2.98u
+XMP3 y b VDD VDD sg13_hv_pmos w=2.4u l=0.5u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * output buffer
 * The first stage is a PMOS against a 20u-long pull-down, so it switches once y is
@@ -53,8 +52,8 @@ XMUB b en_h VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XMUY y en_h VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * estimated wire loads, 1.3 fF per device terminal
-cw_ts ts VSS 10.4f
-cw_nbias nbias VSS 9.1f
+cw_ts ts VSS 9.1f
+cw_nbias nbias VSS 7.8f
 cw_tail tail VSS 3.9f
 cw_en_h en_h VSS 5.2f
 cw_a a VSS 9.1f

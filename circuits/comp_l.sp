@@ -5,15 +5,14 @@
 XMNE en_b en_h VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPE en_b en_h VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* tail, seven pbias units with enable switch
-* Seven units give about 10.9 uA at tt, which is the only current drawn while tri is away from vl.
+* tail, six pbias units with enable switch
+* Six units give about 9.4 uA at tt, which is the only current drawn while tri is away from vl.
 XMT1 ts pbias VDD VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMT2 ts pbias VDD VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMT3 ts pbias VDD VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMT4 ts pbias VDD VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMT5 ts pbias VDD VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMT6 ts pbias VDD VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMT7 ts pbias VDD VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMEN tail en_b ts VDD sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair
@@ -36,10 +35,10 @@ XMN2A xa a VSS VSS sg13_hv_nmos w=0.4u l=0.6u as=0.136p ad=0.136p ps=1.48u pd=1.
 XMPDA xa xa VDD VDD sg13_hv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * output stage
-* Push-pull, so it draws no idle current. 3.07u against 2.4u centres the trip
-* within 0.1 mV of vl at tt.
-XMP3 y xa VDD VDD sg13_hv_pmos w=3.07u l=0.5u as=1.044p ad=1.044p ps=6.82u pd=6.82u
-XMN3 y b VSS VSS sg13_hv_nmos w=2.4u l=0.6u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* Push-pull, so it draws no idle current. 2.05u against 1.6u centres the trip
+* within 1 mV of vl at tt; the trip moves about 1.2 mV per 0.1u of XMP3.
+XMP3 y xa VDD VDD sg13_hv_pmos w=2.05u l=0.5u as=0.697p ad=0.697p ps=4.78u pd=4.78u
+XMN3 y b VSS VSS sg13_hv_nmos w=1.6u l=0.6u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * output buffer
 * The first stage is an NMOS against a 20u-long pull-up, so it switches once y is
@@ -58,8 +57,8 @@ XMUY y en_h VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.6
 * estimated wire loads, 1.3 fF per device terminal
 cw_en_b en_b VSS 7.8f
 cw_en_h en_h VSS 3.9f
-cw_ts ts VSS 10.4f
-cw_pbias pbias VSS 9.1f
+cw_ts ts VSS 9.1f
+cw_pbias pbias VSS 7.8f
 cw_tail tail VSS 3.9f
 cw_a a VSS 9.1f
 cw_tri tri VSS 1.3f

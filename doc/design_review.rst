@@ -133,3 +133,70 @@ corner at commit 872e8c3 and ``make fsm``.
      - comparators at 10 uA each (second attempt of case 1 above)
      - rows supply_current and supply_current_stretch at every corner: 65.2 uA at tt, 76.7 uA
        at ff_cold's process at 3.3 V and 27 C
+
+The cases of the review of the built design (D1 to D6, E2 and E5) and the run or row that
+covers each now. Their figures are from the runs that the entries name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - busro_cal reported no fail at -1.2 %, and a fail restored code 24
+     - high
+     - fail whenever the kept code leaves 16 N more than 140 of 15625 from the target; the
+       best code is kept, and only a reference timeout restores code 24
+     - fsm bench (row fsm_bench): tables scaled to f(0) = 0.988 MHz and f(63) = 1.012 MHz
+       end at code 0 or 63 with fail at every corner and all eight reference phases; at
+       f(0) = 0.9905 MHz the count rounds either way and fail follows the rule on the count
+   * - D2
+     - level_up's trip 22 mV under VDD_CORE at ss, -40 C, 3.6 V
+     - high
+     - pull-downs of 1u/2u instead of 0.5u/3u
+     - row core_trip (levelup bench, 20 mismatch samples at each corner, with an instance at
+       the corner's VDD and one at 3.6 V): DIGEST_TRIP
+   * - D3
+     - An en pulse or a clk_ref glitch corrupted a window silently
+     - high
+     - en sets a flag asynchronously; a window in which it was set, or whose reference
+       periods differ by more than one clk_core cycle, is measured again; three rejected
+       windows in a row end the run with fail and the best code. The model stops clk with
+       level_up's en delays
+     - fsm bench: en pulses of 0.5, 1, 2 and 4 us in each of the eight windows, a 100 ns
+       pulse on clk_ref in each window, en low for 610 us, and en low in three windows in a row
+   * - D4
+     - Start-up from a supply ramp stopped with "timestep too small"
+     - high
+     - DIGEST_D4
+     - row slow_start (slowramp bench) at every corner, and ``make crossings`` with the ramp
+       bench at ff, 105 C, 2.7 V, bcs passives (corner ff_hot_2v7_bcs): DIGEST_CROSS
+   * - D5
+     - Smaller defects in benches and scripts
+     - low
+     - ``make supply-codes`` measures the supply change at codes 0 and 63; benches/branch.sp
+       gives the clk-high share Ich/(Ich + Idis); the model bench prints cal_fail; spike.py
+       skips only the first top turning point and its neighbour and needs three settled ones,
+       with the osc run to 7.5 us; ``make temp-curve`` runs seven temperatures for
+       doc/freq_temp.png
+     - DIGEST_D5
+   * - D6
+     - No schematic block carried an estimated wire load
+     - high
+     - 1.3 fF per device terminal on every net of a schematic block and 10 fF on every net
+       between blocks (doc/wire_loads.rst), checked by tests/test_wire_loads.py
+     - every bench; DIGEST_D6
+   * - E2
+     - CI took 115 CPU-minutes
+     - medium
+     - DIGEST_E2
+     - doc/cpu_times.rst
+   * - E5
+     - CI failed on a machine of two cores
+     - high
+     - .ci/run gives the spec check one job for each core and runs the other configurations
+       and the tests one after the other beside it
+     - DIGEST_E5

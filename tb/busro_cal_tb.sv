@@ -806,7 +806,7 @@ module busro_cal_tb;
     en_pin = 1'b1;
     wait_done(1'b1, limit, taken);
     check_remeasured(phase, taken, limit, window);
-    end_case($sformatf("%0s, %0d rejected, en fell %.1f us into the window; expected window %0d measured again and trim %0d",
+    end_case($sformatf("%0s, %0d rejected, en fell %.1f us into the window; expected window %0d measured again and trim %0d or a neighbour as near",
                        outputs(), rejected, offset / 1000.0, window, search_trim[0][phase]));
   endtask
 
@@ -834,7 +834,7 @@ module busro_cal_tb;
     check_remeasured(phase, taken, limit, seen ? window : 0);
     if (seen) want = $sformatf("window %0d measured again", window);
     else      want = "no window rejected";
-    end_case($sformatf("%0s, %0d rejected; expected %0s and trim %0d", outputs(), rejected, want,
+    end_case($sformatf("%0s, %0d rejected; expected %0s and trim %0d or a neighbour as near", outputs(), rejected, want,
                        search_trim[0][phase]));
   endtask
 
@@ -851,7 +851,7 @@ module busro_cal_tb;
     en_pin = 1'b1;
     wait_done(1'b1, limit, taken);
     check_remeasured(phase, taken, limit, window);
-    end_case($sformatf("%0s, %0d rejected; expected window %0d measured again and trim %0d",
+    end_case($sformatf("%0s, %0d rejected; expected window %0d measured again and trim %0d or a neighbour as near",
                        outputs(), rejected, window, search_trim[0][phase]));
   endtask
 
