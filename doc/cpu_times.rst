@@ -89,3 +89,31 @@ faults 265 s), both with twenty-four jobs, and 1787 s at 347bbfa (spec 1487 s, f
 and the supply bench at ff_cold ended the spec check. The spec check is therefore bound
 by the total CPU time of its runs on the 8 cores, and the spread of about 140 s between
 runs of the same work is the machine's.
+
+CPU budget of CI
+----------------
+
+The whole CI must stay within 100 CPU-minutes (user plus system time of ``.ci/run`` on a
+clean clone), because a later machine may have only two cores and CI has 120 minutes.
+``.ci/run`` now starts the spec check of signoff/busro.toml with one sign-off job for
+each core that ``nproc`` reports, and the drawn core's configuration and the tests one
+after the other beside it. With 72 jobs at once on two cores, the runs had hit signoff's
+30-minute time-out.
+
+Before the changes below, the landed CI at a2a72ad took 6862 s of user and 31 s of
+system time on a clean clone of 8 cores (115 CPU-minutes, 16 min 54 s). The changes
+that bear on the time are:
+
+- The planted fault trim_bits_crossed is caught by row main on the ramp bench at ss_hot
+  (0.676 MHz against at least 0.75) instead of row calibrated, so the fault reruns the
+  ramp bench at four corners instead of the whole model bench (about 66 s against 270 to
+  570 s of CPU a corner).
+- The osc bench stops at 7.5 us instead of 8.2 us, now that spike.py needs three settled
+  turning points after only the first two.
+- The estimated wire loads, the slowramp bench (four corners) and the levelup bench
+  (20 mismatch samples at four corners, about 2 s a run) add to it.
+- trtol=1 stays (doc/failures.rst). Without it the trim bench at ss_hot took 69.6 s
+  of CPU against 104.0 s with it, with the same figures to 0.02 %, but the osc bench at
+  tt stops without it. A 20 ns step limit instead of 5 ns gave the trim bench at ss_hot
+  the same figures to the last printed digit, so the step is set by trtol=1 and not by
+  the limit, and the limit stays.

@@ -157,3 +157,25 @@ Too few turning points for the spike
   unsettled one (10.7 mV against 3.5 to 3.8 mV for all later ones in the osc bench at
   tt, with the wire loads in place and the comparators before their repair), so spike.py skips two and needs at least three; the osc run ends at
   7.5 us, a third of a period after rise 3 at 0.75 MHz.
+
+Time step at the comparator trips, again
+  Without trtol=1 the osc bench at tt stops with "timestep too small" at node vdd at
+  5.733 us, a comparator trip, and the review found two more such stops on supply ramps
+  (D4 in the design review). One change at a time in a scratch copy, on the osc bench at tt
+  without trtol=1: removing comp_h's cross pair moved the stop to 4.176 us, removing
+  comp_l's ran through, the wire loads on both comparators ran through, and the loads on
+  comp_l alone stopped at 3.656 us. Three circuit changes were then run over osc, ramp and
+  slowramp at the four corners and at the crossings ff_hot_2v7_bcs and sf, 27 C, 3.3 V.
+  With the wire loads alone, osc at ff_cold still stopped (7.24 us). With seven tail units
+  and 1.5 times wider output devices, five runs stopped at ff_cold, tt and ff_hot_2v7_bcs.
+  With comp_l's cross pair removed as well, six runs stopped. Each of the last two also
+  raised the supply current at ff_cold, 3.3 V and 27 C to 82.5 and 85.7 uA, over the
+  80 uA stretch row. method=gear without trtol=1 ran 15 of the 16 transients through and
+  stopped the ramp bench at ff_cold at 13.13 us. Every stop names node vdd. Cause not
+  found. A 100 pF capacitor on VDD after the bench's 1 Ohm source resistor ran that last
+  case through in one scratch run, which points at the benches' supply node, but it was
+  not run at the other corners. Stand-in: trtol=1 stays in the sign-off options, and the
+  comparators keep their devices with the wire loads. With it, the ramp bench at
+  ff_hot_2v7_bcs, where the review saw a stop, runs through (and did so without trtol=1
+  too, 1.1786 MHz, before the wire loads), and the new slowramp bench runs at every
+  corner. It stands in signoff/pending as comparator_trips.

@@ -66,6 +66,28 @@ xcore VDD 0 en_h pg pcas ncas php phpb phn phnb tri dummy core
 .csparam level_low = {vlow}
 .csparam level_high = {vhigh}
 
+* Routes between blocks, 10 fF a net as in circuits/busro.sp
+cw_en_h en_h 0 10f
+cw_t0_h t0_h 0 10f
+cw_t1_h t1_h 0 10f
+cw_t2_h t2_h 0 10f
+cw_t3_h t3_h 0 10f
+cw_t4_h t4_h 0 10f
+cw_t5_h t5_h 0 10f
+cw_vh vh 0 10f
+cw_vmid vmid 0 10f
+cw_vl vl 0 10f
+cw_pcas pcas 0 10f
+cw_rtop rtop 0 10f
+cw_pg pg 0 10f
+cw_ncas ncas 0 10f
+cw_nbias nbias 0 10f
+cw_pbias pbias 0 10f
+cw_tri tri 0 10f
+cw_dummy dummy 0 10f
+cw_set_h set_h 0 10f
+cw_rst_h rst_h 0 10f
+
 .control
 save v(tri) i(vmeas)
 tran 0.5n $&tend 0 2n

@@ -48,6 +48,33 @@ vmeas src tri 0
 
 .csparam tend = {tstop}
 
+* Routes between blocks, 10 fF a net as in circuits/busro.sp
+cw_en_h en_h 0 10f
+cw_t0_h t0_h 0 10f
+cw_t1_h t1_h 0 10f
+cw_t2_h t2_h 0 10f
+cw_t3_h t3_h 0 10f
+cw_t4_h t4_h 0 10f
+cw_t5_h t5_h 0 10f
+cw_vh vh 0 10f
+cw_vmid vmid 0 10f
+cw_vl vl 0 10f
+cw_pcas pcas 0 10f
+cw_rtop rtop 0 10f
+cw_pg pg 0 10f
+cw_ncas ncas 0 10f
+cw_nbias nbias 0 10f
+cw_pbias pbias 0 10f
+cw_tri tri 0 10f
+cw_dummy dummy 0 10f
+cw_set_h set_h 0 10f
+cw_rst_h rst_h 0 10f
+cw_php php 0 10f
+cw_phpb phpb 0 10f
+cw_phn phn 0 10f
+cw_phnb phnb 0 10f
+cw_clk_i clk_i 0 10f
+
 .control
 save v(tri) i(vmeas)
 tran 0.1n $&tend 0 0.5n
