@@ -117,3 +117,31 @@ that bear on the time are:
   tt stops without it. A 20 ns step limit instead of 5 ns gave the trim bench at ss_hot
   the same figures to the last printed digit, so the step is set by trtol=1 and not by
   the limit, and the limit stays.
+
+The whole CI of commit 9939159 on a clean clone limited to two cores (``taskset -c 0,1
+/usr/bin/time -v bash .ci/run``, CI=true, an empty HOME, nothing else running on the
+machine) passed in 1 h 12 min 36 s with 8222 s of user and 38 s of system time, 138
+CPU-minutes. The limit of 100 CPU-minutes is not met, and the row ci_cpu stands in
+signoff/pending. The spec check of signoff/busro.toml took 3887 s and its faults 438 s of
+wall time on the two cores.
+
+Single runs timed while the work was done, with /usr/bin/time around ``signoff sim``:
+
+========= ======= ========= ========= =============================================
+bench     corner  user CPU  wall      run
+========= ======= ========= ========= =============================================
+model     tt      340 s     212 s     0f3cf0b with the routes, four corners at once
+model     ss_hot  329 s     210 s     same
+model     ss_cold 520 s     256 s     same
+model     ff_cold 495 s     252 s     same
+trim      ss_hot  104 s     104 s     a9a5014's loads, trtol=1, beside one other run
+trim      ss_hot  70 s      70 s      the same without trtol=1
+ramp      ss_hot  66 s      66 s      with the crossed-trim fault planted
+ramp      ff_hot_2v7_bcs  127 s  127 s  9939159, on a core of its own beside CI
+osc       tt      96 s      96 s      both runs at tt, wire loads, 8.2 us window
+levelup   tt      2 s                 the row bench, one sample
+========= ======= ========= ========= =============================================
+
+The model bench is the largest single item, 28 CPU-minutes over its four corners, and the
+osc bench the next, with 28 runs of about 50 s. ``make bench-times`` runs every bench at
+every corner one core each and prints their times, but it was not run for this revision.

@@ -278,3 +278,16 @@ trim_res and then converge by dynamic gmin stepping, and at ff_cold_wcs the firs
 iterations also give r3_cmc vmax warnings. The loop bench gives the same warning at the
 locked ff_cold. The osc bench's fifth rising edge after enable comes by 8.9 us at the
 slowest clock (ff_cold_wcs, 0.806 MHz), inside the 10.5 us transient.
+
+Fast and hot at 2.7 V with bcs passives
+---------------------------------------
+
+A sixth crossing, ff_hot_2v7_bcs (ff, 105 C, VDD 2.7 V, VDD_CORE 1.08 V, bcs passives),
+is where the ramp bench once stopped with "timestep too small" at comp_h's first trip.
+``make crossings`` now runs it for every bench, and the ramp bench at every crossing. The
+ramp bench alone was run there at commit 9939159 with the wire loads and the sign-off
+options (trtol=1): it runs to its end with no "timestep too small" in its log, 1.1628 MHz
+after the supply ramp and a swing of 100.49 %, in 127 s of CPU
+(``signoff sim benches/checks/crossings.toml ramp --corner ff_hot_2v7_bcs``). The other
+benches were not run at this crossing, and the tables above were not run again after
+the wire loads and the stronger level_up went in.

@@ -158,7 +158,7 @@ covers each now. Their figures are from the runs that the entries name.
      - high
      - pull-downs of 1u/2u instead of 0.5u/3u
      - row core_trip (levelup bench, 20 mismatch samples at each corner, with an instance at
-       the corner's VDD and one at 3.6 V): DIGEST_TRIP
+       the corner's VDD and one at 3.6 V): 0.727 to 0.930 V over the 80 samples in the CI run of 9939159, against 1.058 V before
    * - D3
      - An en pulse or a clk_ref glitch corrupted a window silently
      - high
@@ -171,9 +171,11 @@ covers each now. Their figures are from the runs that the entries name.
    * - D4
      - Start-up from a supply ramp stopped with "timestep too small"
      - high
-     - DIGEST_D4
+     - the comparators keep their devices and trtol=1 stays in the sign-off options; three
+       circuit attempts moved the stops to other corners (doc/failures.rst), so the case
+       stands in signoff/pending as comparator_trips
      - row slow_start (slowramp bench) at every corner, and ``make crossings`` with the ramp
-       bench at ff, 105 C, 2.7 V, bcs passives (corner ff_hot_2v7_bcs): DIGEST_CROSS
+       bench at ff, 105 C, 2.7 V, bcs passives (corner ff_hot_2v7_bcs): runs to its end at 1.1628 MHz with trtol=1, commit 9939159 (doc/crossings.rst)
    * - D5
      - Smaller defects in benches and scripts
      - low
@@ -182,21 +184,30 @@ covers each now. Their figures are from the runs that the entries name.
        skips only the first top turning point and its neighbour and needs three settled ones,
        with the osc run to 7.5 us; ``make temp-curve`` runs seven temperatures for
        doc/freq_temp.png
-     - DIGEST_D5
+     - cal_fail is 0 at every corner in the CI run of 9939159, and the osc bench's spike
+       comes from at least three settled turning points at every corner there; ``make
+       supply-codes`` and ``make temp-curve`` were not run yet, so doc/freq_temp.png still
+       has three temperatures (pending rows supply_codes and temp_curve)
    * - D6
      - No schematic block carried an estimated wire load
      - high
      - 1.3 fF per device terminal on every net of a schematic block and 10 fF on every net
        between blocks (doc/wire_loads.rst), checked by tests/test_wire_loads.py
-     - every bench; DIGEST_D6
+     - every bench; with the loads, td_h + td_l at code 24 in the model's corner tables rose from
+       14.7 to 20.0 ns at tt and from 22.7 to 30.7 ns at ss_hot, and C_eff on tri from 1.955
+       to 1.967 pF at tt (tables of a2a72ad and 9939159); row supply went from 0.98 to 1.06 %
+       to 1.18 to 1.30 % over the corners (CI runs of 899a5d1 and 9939159)
    * - E2
      - CI took 115 CPU-minutes
      - medium
-     - DIGEST_E2
+     - the crossed-trim fault is caught by row main on the ramp bench instead of the
+       whole model bench, and the osc bench stops at 7.5 us; removing trtol=1 would save about
+       a third of every transient but stops the osc bench at tt. Still over the budget
+       (pending row ci_cpu)
      - doc/cpu_times.rst
    * - E5
      - CI failed on a machine of two cores
      - high
      - .ci/run gives the spec check one job for each core and runs the other configurations
        and the tests one after the other beside it
-     - DIGEST_E5
+     - the CI run of 9939159 on a clean clone limited to two cores: green in 1 h 12 min 36 s, SIGNOFF PASS for both configurations, 87 tests passed

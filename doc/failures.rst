@@ -179,3 +179,39 @@ Time step at the comparator trips, again
   ff_hot_2v7_bcs, where the review saw a stop, runs through (and did so without trtol=1
   too, 1.1786 MHz, before the wire loads), and the new slowramp bench runs at every
   corner. It stands in signoff/pending as comparator_trips.
+
+Silent accuracy miss of busro_cal
+  With the ss_hot table scaled so that f(0) is 0.988 MHz, the search ended at code 0 with
+  done 1 and fail 0 at -1.2 %, and where fail did rise, trim went back to code 24, 25 %
+  below the target. Cause: fail was raised only when the kept code was more than one
+  measured step off, and every fail restored the reset code. Fix: fail whenever 16 N of the
+  kept code is more than 140 from 15625, keep that code, and restore code 24 only on a
+  reference timeout. The fsm bench runs tables scaled to f(0) = 0.988 and 0.9905 MHz and
+  to f(63) = 1.012 MHz at every corner with the reference phase swept in eight steps.
+
+Windows corrupted by en and by clk_ref glitches
+  en low for 4 us inside a window stopped clk_core, the window lost its edges and the run
+  ended at code 24 with fail; shorter pulses could keep the wrong neighbour silently.
+  Cause: busro_cal runs on the clock that en stops, so it could not see en. Fix: en sets a
+  flag asynchronously, read through a synchroniser and cleared when a window opens; a
+  window in which it was set, or whose reference periods differ by more than one
+  clk_core cycle, is measured again, and three rejected windows in a row end the run with
+  fail and the best code. Without the flag 11 of the en cases fail, and without the period
+  check the four glitch cases do (``make fsm`` on copies with either check removed).
+
+Too strict an expectation after a window measured again
+  With level_up's en delays of the strengthened shifter (34 ns rising, 373 ns falling at
+  tt) in the model, the fsm case with en low for 2 us in window 8 at tt ended at code 22,
+  and the bench expected 21, the code of the undisturbed run. Cause: the window measured
+  again starts at another reference phase, so its count can round the other way, and 21
+  and 22 lie within two counts of the same distance from 1 MHz at tt. Fix: the bench also
+  accepts the neighbour of the undisturbed code when it is within two counts (0.2 %) of
+  the same distance; the case stays in.
+
+Model decks without the routes between blocks
+  After the wire loads went in, the model bench's period error rose from 0.05 % to 0.60 %
+  at tt (``signoff sim signoff/busro.toml model`` at commit 0f3cf0b). Cause: the capacitance and delay decks
+  assemble the blocks themselves and lacked the 10 fF routes of circuits/busro.sp, among
+  them the one on tri, about 0.5 % of its capacitance. Fix: both decks carry the same
+  routes. The error is then 0.049 % at tt, 0.084 % at ss_hot, 0.060 % at ss_cold and 0.063 %
+  at ff_cold (``signoff sim signoff/busro.toml model`` at each corner, commit 9939159).

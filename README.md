@@ -20,59 +20,76 @@ still while the steering switches change over.
 ## Results
 
 The figures below come from the whole sign-off run in `.ci/run` on a clean clone of
-commit 899a5d1: SIGNOFF PASS for signoff/busro.toml (23 of 23 rows met, all three planted
-faults caught) and for signoff/busro_core.toml. The core is simulated from its drawn
-layout, extracted with capacitance only, in every bench that holds it, and the other
-blocks from their schematics. Corners are those of signoff/busro.limits.toml: ss_hot and
-ss_cold at 2.7 V with wcs passives, ff_cold at 3.6 V with bcs passives. The user guide,
-with the trim procedure and the plots, is [doc/datasheet.md](doc/datasheet.md).
+commit 9939159, limited to two cores: SIGNOFF PASS for signoff/busro.toml (25 of 25 rows
+met, all three planted faults caught) and for signoff/busro_core.toml. The core is
+simulated from its drawn layout, extracted with capacitance only, in every bench that
+holds it, and the other blocks from their schematics with estimated wire loads. Corners are
+those of signoff/busro.limits.toml: ss_hot and ss_cold at 2.7 V with wcs passives, ff_cold
+at 3.6 V with bcs passives. The user guide, with the trim procedure and the plots, is
+[doc/datasheet.md](doc/datasheet.md).
 
 | figure (bench) | limit | source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| f after a supply ramp, code 24, MHz (ramp) | 0.75 to 1.25 | extracted core | 0.974 | 0.792 | 0.795 | 1.214 |
-| clk swing into 1 pF, % of VDD (ramp) | at least 90 | extracted core | 100.5 | 100.6 | 100.6 | 100.5 |
-| f after calibration, MHz (model) | 0.99 to 1.01 | model | 1.0050 | 0.9951 | 0.9950 | 0.9993 |
-| calibrated code (model) |  | model | 21 | 4 | 4 | 45 |
-| f at the calibrated code, MHz (model) | 0.99 to 1.01 | extracted core | 1.0047 | 0.9943 | 0.9943 | 0.9991 |
-| model period error, codes 0, 32, 63, % (model) | at most 1 | model, extracted core | 0.055 | 0.079 | 0.073 | 0.049 |
-| model period error, calibrated code, % (model) | design target 0.2 | model, extracted core | 0.030 | 0.077 | 0.072 | 0.022 |
-| trim range above f(24), code 0, % (trim) | at least 25 | extracted core | 32.5 | 32.4 | 31.6 | 32.7 |
-| trim range below f(24), code 63, % (trim) | at least 25 | extracted core | 28.4 | 28.4 | 28.0 | 28.5 |
-| f(0), design check, MHz (trim) | above 1.02 | extracted core | 1.290 | 1.048 | 1.047 | 1.611 |
-| f change from 2.7 to 3.6 V, code 24, % (supply) | at most 1.5 | extracted core | 1.04 | 1.06 | 0.98 | 1.06 |
-| code trimmed at 27 C (temp) |  | extracted core | 21 | 4 | 4 | 44 |
-| f at that code, 27 C, MHz (temp) |  | extracted core | 1.005 | 0.997 | 0.997 | 1.004 |
-| drift from -40 to 105 C at that code, % (temp) | at most 3 | extracted core | 0.61 | 0.29 | 0.29 | 0.91 |
-| duty cycle, code 24, % (osc) | 48 to 52 | extracted core | 50.03 | 50.03 | 50.01 | 50.02 |
-| first full period after enable, us (osc) | at most 10 | extracted core | 1.86 | 2.48 | 2.36 | 1.40 |
-| supply current at the corner, uA (osc) |  | extracted core | 65.2 | 46.1 | 44.2 | 84.8 |
-| supply current at 3.3 V, 27 C, uA (osc) | at most 125, stretch 80 | extracted core | 65.2 | 56.8 | 56.8 | 76.7 |
-| supply current with en low, uA (osc) | below 1 | extracted core | 0.37 | 0.17 | 0.30 | 0.58 |
-| turnover spike on tri, mV (osc) | stretch 5 | extracted core | 3.43 | 2.92 | 2.52 | 4.01 |
-| OTA loop phase margin, codes 0 and 63, deg (loop) | at least 55 | extracted core | 77.8 | 79.4 | 80.1 | 76.2 |
-| buffer loop phase margin, deg (bufloop) | at least 55 | extracted core | 68.9 | 70.2 | 66.9 | 68.3 |
+| f after a supply ramp, code 24, MHz (ramp) | 0.75 to 1.25 | extracted core | 0.958 | 0.777 | 0.783 | 1.194 |
+| f after a slow supply ramp, code 24, MHz (slowramp) | 0.75 to 1.25 | extracted core | 0.958 | 0.777 | 0.783 | 1.194 |
+| clk swing into 1 pF, % of VDD (ramp) | at least 90 | extracted core | 100.5 | 100.5 | 100.6 | 100.4 |
+| f after calibration, MHz (model) | 0.99 to 1.01 | model | 0.9988 | 1.0013 | 1.0034 | 1.0007 |
+| calibrated code (model) |  | model | 20 | 2 | 2 | 43 |
+| calibration fail flag (model) |  | model | 0 | 0 | 0 | 0 |
+| f at the calibrated code, MHz (model) | 0.99 to 1.01 | extracted core | 0.9985 | 1.0004 | 1.0029 | 1.0006 |
+| model period error, codes 0, 32, 63, % (model) | at most 1 | model, extracted core | 0.049 | 0.084 | 0.059 | 0.063 |
+| trim range above f(24), code 0, % (trim) | at least 25 | extracted core | 32.2 | 32.1 | 31.4 | 32.5 |
+| trim range below f(24), code 63, % (trim) | at least 25 | extracted core | 28.3 | 28.2 | 27.9 | 28.4 |
+| f(0), design check, MHz (trim) | above 1.02 | extracted core | 1.267 | 1.027 | 1.029 | 1.583 |
+| f change from 2.7 to 3.6 V, code 24, % (supply) | at most 1.5 | extracted core | 1.27 | 1.30 | 1.18 | 1.30 |
+| code trimmed at 27 C (temp) |  | extracted core | 20 | 3 | 3 | 42 |
+| f at that code, 27 C, MHz (temp) |  | extracted core | 0.998 | 0.992 | 0.992 | 1.005 |
+| drift from -40 to 105 C at that code, % (temp) | at most 3 | extracted core | 0.75 | 0.44 | 0.44 | 1.03 |
+| duty cycle, code 24, % (osc) | 48 to 52 | extracted core | 50.03 | 50.04 | 50.02 | 50.02 |
+| first full period after enable, us (osc) | at most 10 | extracted core | 1.72 | 2.27 | 2.14 | 1.33 |
+| supply current at the corner, uA (osc) |  | extracted core | 66.2 | 46.8 | 44.8 | 86.2 |
+| supply current at 3.3 V, 27 C, uA (osc) | at most 125, stretch 80 | extracted core | 66.2 | 57.6 | 57.6 | 78.0 |
+| supply current with en low, uA (osc) | below 1 | extracted core | 0.37 | 0.18 | 0.32 | 0.58 |
+| turnover spike on tri, mV (osc) | stretch 5 | extracted core | 3.73 | 2.90 | 2.77 | 4.29 |
+| OTA loop phase margin, codes 0 and 63, deg (loop) | at least 55 | extracted core | 77.2 | 78.9 | 79.6 | 75.5 |
+| buffer loop phase margin, deg (bufloop) | at least 55 | extracted core | 67.8 | 69.3 | 66.0 | 67.1 |
 | rtop error after ramps and enable, % (refstart) | at most 2 | extracted core | 0.030 | 0.048 | 0.017 | 0.022 |
-| period jitter, estimate from .noise, ps (jitter) | stretch, no limit | schematic | 298 | 449 | 397 | 213 |
+| level_up trip over 20 mismatch samples, highest, V (levelup) | at most 0.98 | schematic | 0.842 | 0.816 | 0.930 | 0.845 |
+| level_up trip over 20 mismatch samples, lowest, V (levelup) | at least 0.6 | schematic | 0.801 | 0.727 | 0.846 | 0.824 |
+| period jitter, estimate from .noise, ps (jitter) | stretch, no limit | schematic | 284 | 425 | 377 | 205 |
 
 Over the 20 fixed-seed mismatch samples at tt the duty cycle stays between 49.26 and
-50.96 %. That CI run took 31 min 15 s on 8 cores, over the 30 minutes aimed at, and a second one
-of commit c6b7a68, with the two configurations and the tests side by side, took 29 min
-41 s. In both, the flow, whose rows come last, ran on alone for about three minutes at
-the end of the spec check. After the ramp bench was cut to 13.5 us, CI took 27 min 29 s
-at commit a9e853c and 29 min 50 s at 8c6a33e with twenty-four sign-off jobs, and 29 min
-47 s at 347bbfa, where .ci/run starts every sign-off run at once. The spec check is now
-bound by the machine's CPU, and the whole CI stays within 30 minutes by less than a
-minute (doc/cpu_times.rst).
+50.96 %. Rows core_trip (level_up, 20 samples at every corner) and slow_start (slowramp
+bench) are the project's own. The estimated wire loads raised the turning delays, so the
+supply change is now 1.18 to 1.30 % against 0.98 to 1.06 % before, and both slow corners
+calibrate to code 2 instead of 4.
+
+`.ci/run` gives the spec check one sign-off job for each core and runs the drawn core's
+configuration and the tests beside it. On a clean clone of 9939159 limited to two cores
+(`taskset -c 0,1`, an empty HOME) it passed in 1 h 12 min 36 s of wall time, within CI's
+120 minutes, with 8222 s of user and 38 s of system time. That is 138 CPU-minutes, over
+the budget of 100 (signoff/pending, ci_cpu; doc/cpu_times.rst).
 
 The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
 27 C, and the temp bench gives the same figures at both slow corners because it sets the
 temperature itself.
 
-busro_cal, the calibration logic, fails none of the 846 checks of its bench on the model
-(row fsm_bench) and leaves no output unknown after reset with clk_core stopped (row
-fsm_reset). The stock OpenROAD flow routes it in 1121 cells on 50634 um2 with no routing,
-antenna or DRC violation, and with 39.63 ns of setup and 0.117 ns of hold slack over the
-slow and fast Liberty corners with a 5 % derate (flow bench).
+busro_cal, the calibration logic, fails none of the 2786 checks in 204 cases of its bench on the
+model (row fsm_bench) and leaves no output unknown after reset with clk_core stopped (row
+fsm_reset). The stock OpenROAD flow routes it in 1444 cells on 66501 um2 with no
+routing, antenna or DRC violation, and with 39.53 ns of setup and 0.114 ns of hold
+slack over the slow and fast Liberty corners with a 5 % derate (flow bench).
+
+The calibration now fails safe. busro_cal asserts fail whenever the kept code leaves
+16 N more than 140 of 15625 from the target (1 % less one count), and it then keeps that
+code, the nearest it found, instead of going back to code 24. Only a lost reference (no
+clk_ref edge within 1024 clk_core cycles) restores code 24. It has an en input: en low
+sets a flag without a clock, because en stops clk_core itself, and a window in which the
+flag was set, or whose reference periods differ by more than one clk_core cycle (a glitch
+on clk_ref), is measured again. After three rejected windows in a row the run ends with
+done and fail and the best code so far. A part close to 1 % off can therefore report fail
+on one start and not on another, as its count rounds. The datasheet's trim procedure has
+the details.
 
 The drawn core is signed off on its own by `signoff run signoff/busro_core.toml`: zero
 DRC errors in the kit's KLayout deck, an LVS match of 50 devices and 12 ports in netgen,
@@ -119,6 +136,19 @@ The corner tables in model/params are generated by `make params` and committed, 
 the busro_cal bench reads them and benches share no results. Run it again after a change
 to any block.
 
+Longer runs that hold no row have targets of their own, and their results are recorded in
+the docs:
+
+    make supply-codes    # the supply change at codes 0 and 63 at the four corners
+    make temp-curve      # seven temperatures at the code trimmed at 27 C, for make plots
+    make bench-times     # CPU time of every sign-off bench at every corner (doc/cpu_times.rst)
+    make wire-loads      # rewrite the estimated wire loads after a block changes
+
+Every schematic block carries an estimated wire load on each net, and every net between
+blocks an estimated route, by the rule of doc/wire_loads.rst. The drawn core carries none,
+because its extraction brings its own. tests/test_wire_loads.py fails when a block no
+longer follows the rule.
+
 ## Tools
 
 The project needs the sign-off tool `signoff` on PATH, ngspice with the IHP SG13G2 PDK
@@ -133,3 +163,10 @@ signed off.
   whole chip. With them the deck reports 14 density errors.
 - The model bench compares the model with the transistors at codes 0, 32 and 63 and at
   the calibrated code only, not at all 64 codes.
+- `make supply-codes`, `make temp-curve` and `make bench-times` are built but were not run
+  for this revision, so doc/freq_temp.png still has three temperatures and
+  doc/cpu_times.rst has no bench-by-bench table after the wire loads.
+- trtol=1 stays in the sign-off options, because the comparators' trips still stop the osc
+  bench at tt without it (signoff/pending, comparator_trips).
+- The corner crossings of doc/crossings.rst were not run again after the wire loads and
+  the stronger level_up, except the ramp bench at the new crossing ff_hot_2v7_bcs.

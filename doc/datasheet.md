@@ -62,42 +62,44 @@ The calibration logic, busro_cal, in the core domain:
 Minimum, typical and maximum are taken over the four corners of the sign-off: tt (3.3 V,
 27 C), ss_hot (ss, wcs passives, 2.7 V, 105 C), ss_cold (ss, wcs, 2.7 V, -40 C) and
 ff_cold (ff, bcs, 3.6 V, -40 C). Typical is tt. Every figure comes from the whole
-sign-off run in `.ci/run` on a clean clone of commit 899a5d1 (SIGNOFF PASS), from the
-bench named in the last column. The source column says whether a figure comes from the
+sign-off run in `.ci/run` on a clean clone of commit 9939159 (SIGNOFF PASS), from the
+bench named in the last column, except the calibration time and the two trim steps, which
+are from the run of commit 899a5d1 before the wire loads. The source column says whether a figure comes from the
 real-number model, from the transistors with the core extracted from its layout, from
 the schematic alone, or from the routed calibration logic.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Frequency after calibration | | 0.9950 | 1.0050 | 1.0050 | MHz | model | model |
-| Frequency at the calibrated code | | 0.9943 | 1.0047 | 1.0047 | MHz | extracted core | model |
-| Calibrated code | | 4 | 21 | 45 | | model | model |
+| Frequency after calibration | | 0.9988 | 0.9988 | 1.0034 | MHz | model | model |
+| Frequency at the calibrated code | | 0.9985 | 0.9985 | 1.0029 | MHz | extracted core | model |
+| Calibrated code | | 2 | 20 | 43 | | model | model |
 | Calibration time | reset release to done | 4.67 | 4.67 | 4.70 | ms | model | model |
-| Model period error | codes 0, 32 and 63, worst | 0.049 | 0.055 | 0.079 | % | model against extracted core | model |
-| Model period error | calibrated code | 0.022 | 0.030 | 0.077 | % | model against extracted core | model |
-| Untrimmed frequency | code 24 | 0.792 | 0.974 | 1.214 | MHz | extracted core | ramp, trim |
-| Frequency at code 0 | | 1.047 | 1.290 | 1.611 | MHz | extracted core | trim |
-| Frequency at code 63 | | 0.567 | 0.697 | 0.868 | MHz | extracted core | trim |
-| Trim range above code 24 | code 0 | 31.6 | 32.5 | 32.7 | % | extracted core | trim |
-| Trim range below code 24 | code 63 | 28.0 | 28.4 | 28.5 | % | extracted core | trim |
+| Model period error | codes 0, 32 and 63, worst | 0.049 | 0.049 | 0.084 | % | model against extracted core | model |
+| Model period error | calibrated code | 0.012 | 0.027 | 0.083 | % | model against extracted core | model |
+| Untrimmed frequency | code 24 | 0.777 | 0.958 | 1.194 | MHz | extracted core | ramp, trim |
+| Frequency at code 0 | | 1.027 | 1.267 | 1.583 | MHz | extracted core | trim |
+| Frequency at code 63 | | 0.558 | 0.687 | 0.855 | MHz | extracted core | trim |
+| Trim range above code 24 | code 0 | 31.4 | 32.2 | 32.5 | % | extracted core | trim |
+| Trim range below code 24 | code 63 | 27.9 | 28.3 | 28.4 | % | extracted core | trim |
 | Trim step | code 0 to 1 | 1.30 | 1.33 | 1.35 | % | model | model |
 | Trim step | code 62 to 63 | 0.71 | 0.72 | 0.73 | % | model | model |
-| Frequency change with VDD | 2.7 to 3.6 V, code 24 | 0.98 | 1.04 | 1.06 | % | extracted core | supply |
-| Frequency drift | -40 to 105 C against 27 C, at the code trimmed at 27 C | 0.29 | 0.61 | 0.91 | % | extracted core | temp |
-| Duty cycle | code 24 | 50.01 | 50.03 | 50.03 | % | extracted core | osc |
+| Frequency change with VDD | 2.7 to 3.6 V, code 24 | 1.18 | 1.27 | 1.30 | % | extracted core | supply |
+| Frequency drift | -40 to 105 C against 27 C, at the code trimmed at 27 C | 0.44 | 0.75 | 1.03 | % | extracted core | temp |
+| Duty cycle | code 24 | 50.02 | 50.03 | 50.04 | % | extracted core | osc |
+| level_up trip | core supply at which a high input first passes, 20 mismatch samples | 0.727 | | 0.930 | V | schematic | levelup |
 | Duty cycle | 20 mismatch samples at tt | 49.26 | | 50.96 | % | extracted core | osc |
-| First full period after enable | | 1.40 | 1.86 | 2.48 | us | extracted core | osc |
-| Clock swing into 1 pF | share of VDD | 100.5 | 100.5 | 100.6 | % | extracted core | ramp |
-| Supply current, running | at the corner | 44.2 | 65.2 | 84.8 | uA | extracted core | osc |
-| Supply current, running | 3.3 V and 27 C | 56.8 | 65.2 | 76.7 | uA | extracted core | osc |
-| Supply current, en low | | 0.17 | 0.37 | 0.58 | uA | extracted core | osc |
-| Turnover step on tri | | 2.52 | 3.43 | 4.01 | mV | extracted core | osc |
-| Reference loop phase margin | codes 0 and 63 | 76.2 | 77.8 | 80.1 | deg | extracted core | loop |
-| Period jitter, rms | estimate from .noise | 213 | 298 | 449 | ps | schematic | jitter |
-| busro_cal setup slack | slow and fast Liberty, 5 % derate, 400 ns clock | 39.63 | | | ns | routed netlist | flow |
-| busro_cal hold slack | same | 0.117 | | | ns | routed netlist | flow |
-| busro_cal size | standard cells without fill and taps | | 1121 | | | routed layout | flow |
-| busro_cal core area | at 30 % utilisation | | 50634 | | um2 | routed layout | flow |
+| First full period after enable | | 1.33 | 1.72 | 2.27 | us | extracted core | osc |
+| Clock swing into 1 pF | share of VDD | 100.4 | 100.5 | 100.6 | % | extracted core | ramp |
+| Supply current, running | at the corner | 44.8 | 66.2 | 86.2 | uA | extracted core | osc |
+| Supply current, running | 3.3 V and 27 C | 57.6 | 66.2 | 78.0 | uA | extracted core | osc |
+| Supply current, en low | | 0.18 | 0.37 | 0.58 | uA | extracted core | osc |
+| Turnover step on tri | | 2.77 | 3.73 | 4.29 | mV | extracted core | osc |
+| Reference loop phase margin | codes 0 and 63 | 75.5 | 77.2 | 79.6 | deg | extracted core | loop |
+| Period jitter, rms | estimate from .noise | 205 | 284 | 425 | ps | schematic | jitter |
+| busro_cal setup slack | slow and fast Liberty, 5 % derate, 400 ns clock | 39.53 | | | ns | routed netlist | flow |
+| busro_cal hold slack | same | 0.114 | | | ns | routed netlist | flow |
+| busro_cal size | standard cells without fill and taps | | 1444 | | | routed layout | flow |
+| busro_cal core area | at 30 % utilisation | | 66501 | | um2 | routed layout | flow |
 
 ss_hot and ss_cold give equal figures at 3.3 V and 27 C, because those runs differ only in
 the temperature that the bench then sets itself. The jitter is an estimate, because ngspice
