@@ -32,7 +32,7 @@ xdut VDD VDD_CORE 0 en trim5 trim4 trim3 trim2 trim1 trim0 clk clk_core busro
 
 .control
 save v(clk) v(xdut.tri) v(xdut.dummy) i(vsup) v(xdut.xcore.pcm) v(xdut.xcore.ncm) v(VDD)
-tran 1n 7.5u 0 5n
+tran 1n 7.5u 0 20n
 let half = vsupply/2
 
 * Supply current while disabled

@@ -27,7 +27,7 @@ xdut VDD VDD_CORE 0 en trim5 trim4 trim3 trim2 trim1 trim0 clk clk_core busro
 
 .control
 save v(clk)
-tran 5n 15.8u 0 5n
+tran 5n 15.8u 0 20n
 let half = vsupply/2
 
 * Frequency over one settled period

@@ -46,7 +46,7 @@ set k = 0
 foreach vs 2.7 3.0 3.3 3.6
   alter @vsup[pwl] = [ 0 0 0.2u $vs ]
   let half = $vs/2
-  tran 1n $&tstop 0 5n
+  tran 1n $&tstop 0 20n
   meas tran t_s when v(clk)=$&half rise=2 from=0.5u
   meas tran t_e when v(clk)=$&half rise=3 from=0.5u
   let f = 1/(t_e - t_s)*1e-6

@@ -105,7 +105,7 @@ let v4 = vcoresupply
 let v3 = vcoresupply
 alter vt4 dc=$&v4
 alter vt3 dc=$&v3
-tran 1n 5u 0 5n
+tran 1n 5u 0 20n
 meas tran t_s when v(clk)=$&half rise=2 from=0.5u
 meas tran t_e when v(clk)=$&half rise=3 from=0.5u
 let f24 = 1/(t_e - t_s)*1e-6
@@ -157,7 +157,7 @@ alter vt0 dc=$&v0
 set idx = 0
 foreach tc 27 -40 105
   option temp=$tc
-  tran 1n 5u 0 5n
+  tran 1n 5u 0 20n
   meas tran t_s when v(clk)=$&half rise=2 from=0.5u
   meas tran t_e when v(clk)=$&half rise=3 from=0.5u
   let fnow = 1/(t_e - t_s)*1e-6

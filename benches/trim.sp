@@ -59,7 +59,7 @@ foreach code 24 0 63
   if $code = 63
     set stop = 6.2u
   end
-  tran 1n $stop 0 5n
+  tran 1n $stop 0 20n
   meas tran t_s when v(clk)=$&half rise=2 from=0.5u
   meas tran t_e when v(clk)=$&half rise=3 from=0.5u
   let f = 1/(t_e - t_s)*1e-6

@@ -180,6 +180,31 @@ Time step at the comparator trips, again
   too, 1.1786 MHz, before the wire loads), and the new slowramp bench runs at every
   corner. It stands in signoff/pending as comparator_trips.
 
+Time step at the comparator trips, with supply decoupling
+  The scratch run with 100 pF on VDD led to a test of decoupling on the chip: 20.2 pF of
+  cap_cmim (four 58u squares) from VDD to VSS in circuits/busro.sp, without trtol=1, on
+  commit dfdd11b. The osc, ramp, slowramp, trim, supply, temp and model benches then ran
+  through at tt, ss_hot and ss_cold, and the osc bench at tt took 40.8 s of CPU against
+  71.2 s with trtol=1 (``make bench-times`` in scratch copies). All seven stopped at ff_cold
+  with "timestep too small" at node vdd, the osc bench at 4.322 us with a step of
+  6.25e-21 s. A dump of every node at that stop shows comp_h at its top trip (tri at 2.708 V
+  against vh at 2.703 V) with a, y and xa moving by 0.4 to 0.8 V over the last five steps,
+  which were still at the 5 ns limit 10 ns before the stop. On that one run, started by hand
+  from its deck, trtol=3, xmu=0.45, a 2 ns step limit and comp_h without its cross pair each
+  ran through with the decoupling, and xmu=0.45 or comp_h without its cross pair did not
+  without it. The decoupling with comp_h's cross pair removed was then run over the seven
+  benches at the four corners without trtol=1: 15 of the 28 runs and 7 of the 20 mismatch
+  samples of the osc bench stopped, at every corner, each at node vdd with a step of
+  6.25e-21 s, and the supply row missed at ss_hot (1.587 %). With a 20 ns step limit as
+  well, 22 runs and 12 samples stopped. At a step of 6.25e-21 s the capacitors pin every
+  node, so the stop cannot come from the node's own time constant. It points at a device
+  evaluation that fails close to a trip, which the shorter steps of trtol=1 keep away from.
+  method=gear without trtol=1 ran the osc bench at ff_cold through with the decoupling,
+  but took 118.8 s of CPU against 110.2 s with trapezoidal steps and trtol=1, though on a
+  machine with more runs beside it, so it saves little if anything. Neither circuit change went in, because the decoupling alone does not remove
+  the stops and takes 13,500 um2, and comp_h needs its cross pair for the supply row.
+  trtol=1 stays in the sign-off options, and comparator_trips stays in signoff/pending.
+
 Silent accuracy miss of busro_cal
   With the ss_hot table scaled so that f(0) is 0.988 MHz, the search ended at code 0 with
   done 1 and fail 0 at -1.2 %, and where fail did rise, trim went back to code 24, 25 %

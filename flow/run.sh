@@ -20,11 +20,15 @@ for tool in make openroad yosys klayout; do
 done
 [ -f "$flow_home/Makefile" ] || fail "no ORFS flow in $flow_home"
 
+# Keep the flags of a calling make away from ORFS's make
+# Under make -k -j (make bench-times), its floorplan steps ran out of order and stopped on
+# a missing 2_1_floorplan.sdc.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Start from an empty work area
-# Take a thread for each core, up to eight, because the flow's rows come last in a sign-off
-# run and it then runs while most cores are idle.
-threads=$(nproc)
-(( threads > 8 )) && threads=8
+# One thread, because the sign-off run keeps every core busy, and with eight threads
+# global placement spent 330 s of CPU against 4 s on one, with the same slacks.
+threads=1
 rm -rf "$work"
 mkdir -p "$work"
 orfs=(make --no-print-directory --file="$flow_home/Makefile" FLOW_HOME="$flow_home"

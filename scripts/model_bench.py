@@ -14,7 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 CHECK_CODES = (0, 32, 63)
 DELAY_CODES = (0, 24, 63)
-WORKERS = 6
+# Run one simulation at a time, because a sign-off run already starts a bench on every
+# core, and more simulations than cores cost CPU time in cache and context switches.
+WORKERS = 1
 NGSPICE_ERRORS = re.compile(
     r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|no such vector|"
     r"measure .* failed|cannot open|could not find", re.IGNORECASE | re.MULTILINE)

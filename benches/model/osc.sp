@@ -37,7 +37,7 @@ xdut VDD VDD_CORE 0 en trim5 trim4 trim3 trim2 trim1 trim0 clk clk_core busro
 .control
 save v(clk)
 let half = vsupply/2
-tran 1n $&tend 0 5n
+tran 1n $&tend 0 20n
 
 * One settled period, the first full one after the start-up period
 meas tran t_second when v(clk)=$&half rise=2 from=0.3u
