@@ -95,10 +95,10 @@ CPU budget of CI
 
 The whole CI must stay within 100 CPU-minutes (user plus system time of ``.ci/run`` on a
 clean clone), because a later machine may have only two cores and CI has 120 minutes.
-``.ci/run`` now starts the spec check of signoff/busro.toml with one sign-off job for
-each core that ``nproc`` reports, and the drawn core's configuration and the tests one
-after the other beside it. With 72 jobs at once on two cores, the runs had hit signoff's
-30-minute time-out.
+At commit 9939159, ``.ci/run`` started the spec check of signoff/busro.toml with one
+sign-off job for each core that ``nproc`` reports, and the drawn core's configuration and
+the tests one after the other beside it. With 72 jobs at once on two cores, the runs had
+hit signoff's 30-minute time-out.
 
 Before the changes below, the landed CI at a2a72ad took 6862 s of user and 31 s of
 system time on a clean clone of 8 cores (115 CPU-minutes, 16 min 54 s). The changes
@@ -145,3 +145,73 @@ levelup   tt      2 s                 the row bench, one sample
 The model bench is the largest single item, 28 CPU-minutes over its four corners, and the
 osc bench the next, with 28 runs of about 50 s. ``make bench-times`` runs every bench at
 every corner one core each and prints their times, but it was not run for this revision.
+
+Where the time went
+-------------------
+
+``make bench-times TIMES_JOBS=4`` at commit dfdd11b (the design of 9939159) ran every
+sign-off bench at every corner, one core each, while four more runs of a scratch copy
+shared the 8 cores. User CPU time in seconds:
+
+========= ====== ====== ======= ======= =========================================
+bench     tt     ss_hot ss_cold ff_cold what one run simulates
+========= ====== ====== ======= ======= =========================================
+model     187    178    315     353     block runs, four whole-oscillator runs
+temp      179    188    228     237     64 operating points, four transients
+supply    106    86     238     314     four transients
+trim      89     68     155     216     three transients and the range
+ramp      68     53     123     164     one transient from a 5 us supply ramp
+slowramp  69     56     106     155     one transient from a 12 us supply ramp
+osc       71     59     90      110     one run at tt, two at the other corners
+refstart  29     22     29      26      transients of 24 us and 1.02 ms
+bufloop   22     22     23      25      four AC sweeps and a 5 us transient
+jitter    11     11     13      13      noise analyses at held operating points
+loop      5      4      5       5       two AC sweeps
+levelup   1.5    1.4    1.4     1.4     two supply sweeps of level_up
+========= ====== ====== ======= ======= =========================================
+
+The 20 mismatch samples of the osc bench at tt took 687 s, those of the levelup bench 15
+to 19 s a corner, and the fsm bench 26 s. The whole ``signoff run -j 8
+signoff/busro.toml`` of the same commit, alone on the 8 cores, took 5098 s of user and 33 s
+of system time (85.5 CPU-minutes) in 15 min 41 s, against the 138 CPU-minutes of the whole
+CI of 9939159 on two cores. Three things made up the difference:
+
+- Runs beyond the cores cost CPU time. Two copies of a scratch osc deck at ff_cold on one core
+  took 58.3 s of user time each, against 50.8 s for one copy alone on a core. On two cores
+  the CI ran two sign-off jobs, the drawn core's configuration and the tests beside them,
+  and the model bench started six simulations of its own.
+- The flow took 609 s of user and 21 s of system time with eight threads, but 286 s and
+  18 s with one, with the same slacks. Global placement alone spent 331 s of CPU on eight
+  threads and 4 s on one.
+- Every transient ran at a step limit of 5 ns, which sets the step on the triangle's
+  ramps. At tt the osc run took 4292 steps, 791 of them before the enable, and a 20 ns
+  limit cut that to 3437 with the same figures.
+
+Changes against the CPU budget
+------------------------------
+
+- The transient benches (osc, ramp, slowramp, trim, supply, temp and the model's
+  whole-oscillator runs) have a step limit of 20 ns instead of 5 ns. trtol=1 still sets the
+  step at the turning points. The osc, ramp, slowramp and trim benches at all four corners
+  gave the same figures to the printed digits with either limit, except two of the osc
+  bench. The en-low supply current moved by up to 4 % (0.3748 to 0.3607 uA at tt) and
+  holds no row. The spike of the stretch row fell by 0.04 to 0.12 mV (3.733 to 3.689 mV at
+  tt, 2.902 to 2.808 mV at ss_hot, 4.371 to 4.334 mV at ff_cold at 3.3 V and 27 C), because
+  scripts/spike.py fits the ramps beside each turning point on fewer points. User CPU time with the 20 ns limit, against the table above: osc 55, 43, 70 and
+  96 s, ramp 54, 40, 92 and 139 s, slowramp 53, 33, 89 and 124 s (tt, ss_hot, ss_cold,
+  ff_cold), trim 87 and 65 s at tt and ss_hot.
+- The model bench runs its simulations one at a time.
+- The flow runs on one thread.
+- .ci/run signs off each configuration with one job for each core, one configuration
+  after the other, and then runs the tests, so nothing runs beside the sign-off jobs.
+
+The first three were timed on scratch copies of dfdd11b and b97b09c: the model bench at tt
+took 173 s of user time on its own with one simulation at a time (187 s with six).
+
+The whole CI of commit b97b09c on a clean clone limited to two cores (``taskset -c 0,1
+/usr/bin/time -v bash .ci/run``, CI=true, an empty HOME, nothing else running on the
+machine) passed in 47 min 36 s with 5335 s of user and 39 s of system time, 89.6
+CPU-minutes, within the budget of 100. The spec check of signoff/busro.toml took 2472 s
+and its faults 343 s of wall time, against 3887 s and 438 s in the CI run of 9939159. No
+row, corner, mismatch sample or planted fault was removed, no limit was changed, and no
+run.log of the CI run holds "timestep too small".

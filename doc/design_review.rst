@@ -171,9 +171,10 @@ covers each now. Their figures are from the runs that the entries name.
    * - D4
      - Start-up from a supply ramp stopped with "timestep too small"
      - high
-     - the comparators keep their devices and trtol=1 stays in the sign-off options; three
-       circuit attempts moved the stops to other corners (doc/failures.rst), so the case
-       stands in signoff/pending as comparator_trips
+     - the comparators keep their devices and trtol=1 stays in the sign-off options; five
+       circuit attempts, the last two with 20 pF of decoupling on VDD, moved the stops to
+       other corners or left some at every corner (doc/failures.rst), so every transient
+       bench still needs trtol=1 and the case stands in signoff/pending as comparator_trips
      - row slow_start (slowramp bench) at every corner, and ``make crossings`` with the ramp
        bench at ff, 105 C, 2.7 V, bcs passives (corner ff_hot_2v7_bcs): runs to its end at 1.1628 MHz with trtol=1, commit 9939159 (doc/crossings.rst)
    * - D5
@@ -186,8 +187,9 @@ covers each now. Their figures are from the runs that the entries name.
        doc/freq_temp.png
      - cal_fail is 0 at every corner in the CI run of 9939159, and the osc bench's spike
        comes from at least three settled turning points at every corner there; ``make
-       supply-codes`` and ``make temp-curve`` were not run yet, so doc/freq_temp.png still
-       has three temperatures (pending rows supply_codes and temp_curve)
+       supply-codes`` at b97b09c: 1.28 to 1.46 % at code 0 and 1.08 to 1.19 % at code 63
+       (datasheet); ``make temp-curve`` at b97b09c: seven temperatures at each corner in
+       doc/freq_temp.png
    * - D6
      - No schematic block carried an estimated wire load
      - high
@@ -201,13 +203,15 @@ covers each now. Their figures are from the runs that the entries name.
      - CI took 115 CPU-minutes
      - medium
      - the crossed-trim fault is caught by row main on the ramp bench instead of the
-       whole model bench, and the osc bench stops at 7.5 us; removing trtol=1 would save about
-       a third of every transient but stops the osc bench at tt. Still over the budget
-       (pending row ci_cpu)
-     - doc/cpu_times.rst
+       whole model bench, the osc bench stops at 7.5 us, the transient benches have a 20 ns
+       step limit instead of 5 ns, the model bench runs one simulation at a time and the
+       flow one thread, so that nothing runs beyond the cores
+     - the CI run of b97b09c on a clean clone limited to two cores: 5335 s of user and 39 s
+       of system time, 89.6 CPU-minutes (doc/cpu_times.rst)
    * - E5
      - CI failed on a machine of two cores
      - high
-     - .ci/run gives the spec check one job for each core and runs the other configurations
-       and the tests one after the other beside it
-     - the CI run of 9939159 on a clean clone limited to two cores: green in 1 h 12 min 36 s, SIGNOFF PASS for both configurations, 87 tests passed
+     - .ci/run signs off each configuration with one job for each core, one configuration
+       after the other, and then runs the tests
+     - the CI run of b97b09c on a clean clone limited to two cores: green in 47 min 36 s,
+       SIGNOFF PASS for both configurations, 87 tests passed

@@ -205,6 +205,12 @@ Time step at the comparator trips, with supply decoupling
   the stops and takes 13,500 um2, and comp_h needs its cross pair for the supply row.
   trtol=1 stays in the sign-off options, and comparator_trips stays in signoff/pending.
 
+Start-up plot after the shorter osc run
+  ``make plots`` stopped with "tri.txt covers 0.00 to 7.50 us, short of enable 3.00 us - 0.5
+  to + 5.0 us" on the CI run of b97b09c. Cause: the osc run was cut to end at 7.5 us, 4.5 us
+  after the enable, and scripts/plot_datasheet.py still drew 5 us after it. Fix: the
+  start-up plot ends 4.5 us after the enable, and its test follows.
+
 Silent accuracy miss of busro_cal
   With the ss_hot table scaled so that f(0) is 0.988 MHz, the search ended at code 0 with
   done 1 and fail 0 at -1.2 %, and where fail did rise, trim went back to code 24, 25 %

@@ -203,7 +203,7 @@ def test_start_up_window():
     time = np.arange(0, 10e-6, 1e-9)
     offset, tri = datasheet.start_up(time, time * 2, 3e-6)
     assert offset[0] == pytest.approx(-0.5, abs=2e-3)
-    assert offset[-1] == pytest.approx(5.0, abs=2e-3)
+    assert offset[-1] == pytest.approx(4.5, abs=2e-3)
     assert tri[0] == pytest.approx(5e-6, rel=1e-3)
 
 

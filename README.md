@@ -20,7 +20,7 @@ still while the steering switches change over.
 ## Results
 
 The figures below come from the whole sign-off run in `.ci/run` on a clean clone of
-commit 9939159, limited to two cores: SIGNOFF PASS for signoff/busro.toml (25 of 25 rows
+commit b97b09c, limited to two cores: SIGNOFF PASS for signoff/busro.toml (25 of 25 rows
 met, all three planted faults caught) and for signoff/busro_core.toml. The core is
 simulated from its drawn layout, extracted with capacitance only, in every bench that
 holds it, and the other blocks from their schematics with estimated wire loads. Corners are
@@ -37,7 +37,7 @@ at 3.6 V with bcs passives. The user guide, with the trim procedure and the plot
 | calibrated code (model) |  | model | 20 | 2 | 2 | 43 |
 | calibration fail flag (model) |  | model | 0 | 0 | 0 | 0 |
 | f at the calibrated code, MHz (model) | 0.99 to 1.01 | extracted core | 0.9985 | 1.0004 | 1.0029 | 1.0006 |
-| model period error, codes 0, 32, 63, % (model) | at most 1 | model, extracted core | 0.049 | 0.084 | 0.059 | 0.063 |
+| model period error, codes 0, 32, 63, % (model) | at most 1 | model, extracted core | 0.048 | 0.083 | 0.059 | 0.062 |
 | trim range above f(24), code 0, % (trim) | at least 25 | extracted core | 32.2 | 32.1 | 31.4 | 32.5 |
 | trim range below f(24), code 63, % (trim) | at least 25 | extracted core | 28.3 | 28.2 | 27.9 | 28.4 |
 | f(0), design check, MHz (trim) | above 1.02 | extracted core | 1.267 | 1.027 | 1.029 | 1.583 |
@@ -49,8 +49,8 @@ at 3.6 V with bcs passives. The user guide, with the trim procedure and the plot
 | first full period after enable, us (osc) | at most 10 | extracted core | 1.72 | 2.27 | 2.14 | 1.33 |
 | supply current at the corner, uA (osc) |  | extracted core | 66.2 | 46.8 | 44.8 | 86.2 |
 | supply current at 3.3 V, 27 C, uA (osc) | at most 125, stretch 80 | extracted core | 66.2 | 57.6 | 57.6 | 78.0 |
-| supply current with en low, uA (osc) | below 1 | extracted core | 0.37 | 0.18 | 0.32 | 0.58 |
-| turnover spike on tri, mV (osc) | stretch 5 | extracted core | 3.73 | 2.90 | 2.77 | 4.29 |
+| supply current with en low, uA (osc) | below 1 | extracted core | 0.36 | 0.19 | 0.32 | 0.59 |
+| turnover spike on tri, mV (osc) | stretch 5 | extracted core | 3.69 | 2.81 | 2.68 | 4.25 |
 | OTA loop phase margin, codes 0 and 63, deg (loop) | at least 55 | extracted core | 77.2 | 78.9 | 79.6 | 75.5 |
 | buffer loop phase margin, deg (bufloop) | at least 55 | extracted core | 67.8 | 69.3 | 66.0 | 67.1 |
 | rtop error after ramps and enable, % (refstart) | at most 2 | extracted core | 0.030 | 0.048 | 0.017 | 0.022 |
@@ -64,11 +64,11 @@ bench) are the project's own. The estimated wire loads raised the turning delays
 supply change is now 1.18 to 1.30 % against 0.98 to 1.06 % before, and both slow corners
 calibrate to code 2 instead of 4.
 
-`.ci/run` gives the spec check one sign-off job for each core and runs the drawn core's
-configuration and the tests beside it. On a clean clone of 9939159 limited to two cores
-(`taskset -c 0,1`, an empty HOME) it passed in 1 h 12 min 36 s of wall time, within CI's
-120 minutes, with 8222 s of user and 38 s of system time. That is 138 CPU-minutes, over
-the budget of 100 (signoff/pending, ci_cpu; doc/cpu_times.rst).
+`.ci/run` signs off each configuration with one sign-off job for each core, one after the
+other, and then runs the tests. On a clean clone of b97b09c limited to two cores
+(`taskset -c 0,1`, an empty HOME) it passed in 47 min 36 s of wall time, within CI's 120
+minutes, with 5335 s of user and 39 s of system time. That is 89.6 CPU-minutes, within the
+budget of 100 (doc/cpu_times.rst).
 
 The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
 27 C, and the temp bench gives the same figures at both slow corners because it sets the
@@ -163,10 +163,12 @@ signed off.
   whole chip. With them the deck reports 14 density errors.
 - The model bench compares the model with the transistors at codes 0, 32 and 63 and at
   the calibrated code only, not at all 64 codes.
-- `make supply-codes`, `make temp-curve` and `make bench-times` are built but were not run
-  for this revision, so doc/freq_temp.png still has three temperatures and
-  doc/cpu_times.rst has no bench-by-bench table after the wire loads.
-- trtol=1 stays in the sign-off options, because the comparators' trips still stop the osc
-  bench at tt without it (signoff/pending, comparator_trips).
+- `make bench-times` was run at commit dfdd11b, before the 20 ns step limit, and its flow
+  run stopped there under make's job flags (flow/run.sh now clears them). The
+  bench-by-bench table of doc/cpu_times.rst is from that run, with single benches timed
+  again after the change.
+- trtol=1 stays in the sign-off options, because without it the comparators' trips stop
+  the transient benches, the osc bench at tt and every transient bench at ff_cold even
+  with 20 pF of decoupling on VDD (signoff/pending, comparator_trips).
 - The corner crossings of doc/crossings.rst were not run again after the wire loads and
   the stronger level_up, except the ramp bench at the new crossing ff_hot_2v7_bcs.

@@ -62,9 +62,10 @@ The calibration logic, busro_cal, in the core domain:
 Minimum, typical and maximum are taken over the four corners of the sign-off: tt (3.3 V,
 27 C), ss_hot (ss, wcs passives, 2.7 V, 105 C), ss_cold (ss, wcs, 2.7 V, -40 C) and
 ff_cold (ff, bcs, 3.6 V, -40 C). Typical is tt. Every figure comes from the whole
-sign-off run in `.ci/run` on a clean clone of commit 9939159 (SIGNOFF PASS), from the
+sign-off run in `.ci/run` on a clean clone of commit b97b09c (SIGNOFF PASS), from the
 bench named in the last column, except the calibration time and the two trim steps, which
-are from the run of commit 899a5d1 before the wire loads. The source column says whether a figure comes from the
+are from the run of commit 899a5d1 before the wire loads, and the supply change at codes 0
+and 63, which is from `make supply-codes` at b97b09c. The source column says whether a figure comes from the
 real-number model, from the transistors with the core extracted from its layout, from
 the schematic alone, or from the routed calibration logic.
 
@@ -74,8 +75,8 @@ the schematic alone, or from the routed calibration logic.
 | Frequency at the calibrated code | | 0.9985 | 0.9985 | 1.0029 | MHz | extracted core | model |
 | Calibrated code | | 2 | 20 | 43 | | model | model |
 | Calibration time | reset release to done | 4.67 | 4.67 | 4.70 | ms | model | model |
-| Model period error | codes 0, 32 and 63, worst | 0.049 | 0.049 | 0.084 | % | model against extracted core | model |
-| Model period error | calibrated code | 0.012 | 0.027 | 0.083 | % | model against extracted core | model |
+| Model period error | codes 0, 32 and 63, worst | 0.048 | 0.048 | 0.083 | % | model against extracted core | model |
+| Model period error | calibrated code | 0.012 | 0.026 | 0.083 | % | model against extracted core | model |
 | Untrimmed frequency | code 24 | 0.777 | 0.958 | 1.194 | MHz | extracted core | ramp, trim |
 | Frequency at code 0 | | 1.027 | 1.267 | 1.583 | MHz | extracted core | trim |
 | Frequency at code 63 | | 0.558 | 0.687 | 0.855 | MHz | extracted core | trim |
@@ -84,6 +85,8 @@ the schematic alone, or from the routed calibration logic.
 | Trim step | code 0 to 1 | 1.30 | 1.33 | 1.35 | % | model | model |
 | Trim step | code 62 to 63 | 0.71 | 0.72 | 0.73 | % | model | model |
 | Frequency change with VDD | 2.7 to 3.6 V, code 24 | 1.18 | 1.27 | 1.30 | % | extracted core | supply |
+| Frequency change with VDD | 2.7 to 3.6 V, code 0 | 1.28 | 1.41 | 1.46 | % | extracted core | supply-codes |
+| Frequency change with VDD | 2.7 to 3.6 V, code 63 | 1.08 | 1.14 | 1.19 | % | extracted core | supply-codes |
 | Frequency drift | -40 to 105 C against 27 C, at the code trimmed at 27 C | 0.44 | 0.75 | 1.03 | % | extracted core | temp |
 | Duty cycle | code 24 | 50.02 | 50.03 | 50.04 | % | extracted core | osc |
 | level_up trip | core supply at which a high input first passes, 20 mismatch samples | 0.727 | | 0.930 | V | schematic | levelup |
@@ -92,8 +95,8 @@ the schematic alone, or from the routed calibration logic.
 | Clock swing into 1 pF | share of VDD | 100.4 | 100.5 | 100.6 | % | extracted core | ramp |
 | Supply current, running | at the corner | 44.8 | 66.2 | 86.2 | uA | extracted core | osc |
 | Supply current, running | 3.3 V and 27 C | 57.6 | 66.2 | 78.0 | uA | extracted core | osc |
-| Supply current, en low | | 0.18 | 0.37 | 0.58 | uA | extracted core | osc |
-| Turnover step on tri | | 2.77 | 3.73 | 4.29 | mV | extracted core | osc |
+| Supply current, en low | | 0.19 | 0.36 | 0.59 | uA | extracted core | osc |
+| Turnover step on tri | | 2.68 | 3.69 | 4.25 | mV | extracted core | osc |
 | Reference loop phase margin | codes 0 and 63 | 75.5 | 77.2 | 79.6 | deg | extracted core | loop |
 | Period jitter, rms | estimate from .noise | 205 | 284 | 425 | ps | schematic | jitter |
 | busro_cal setup slack | slow and fast Liberty, 5 % derate, 400 ns clock | 39.53 | | | ns | routed netlist | flow |
@@ -147,7 +150,8 @@ power-up, hold load high with the stored code on trim_in before rst_n rises (or 
 start edge). The run then loads trim_in, and done rises within about eight clk_core cycles
 with no window counted, so the clock is trimmed about 4.7 ms sooner. A stored code holds
 only at the temperature and supply where it was found. The drift over -40 to 105 C at a
-fixed code is at most 0.91 %, and over 2.7 to 3.6 V at most 1.06 %.
+fixed code is at most 1.03 %, and over 2.7 to 3.6 V at most 1.30 % at code 24 and 1.46 % at
+code 0.
 
 If fail rises, trim is either the nearest code that was found or the untrimmed code 24.
 Check that clk_ref is running and that en stays high during the run, then pulse start to
@@ -189,5 +193,6 @@ it from its extraction.
 ![the drawn core](core_layout.png)
 
 The plots on this page are made by scripts/plot_datasheet.py (`make plots`) from the run
-folders of the CI run of commit 899a5d1, and the layout plot by scripts/plot_layout.py
+folders of the CI run of commit b97b09c, the temperature plot from the seven temperatures
+of `make temp-curve` at the same commit, and the layout plot by scripts/plot_layout.py
 (`make layout-plot`).
