@@ -215,3 +215,11 @@ CPU-minutes, within the budget of 100. The spec check of signoff/busro.toml took
 and its faults 343 s of wall time, against 3887 s and 438 s in the CI run of 9939159. No
 row, corner, mismatch sample or planted fault was removed, no limit was changed, and no
 run.log of the CI run holds "timestep too small".
+
+The same CI on a clean clone of d11bc89, which changes only docs, the pending list and the
+window of the start-up plot, passed in 52 min 17 s with 5930 s of user and 38 s of system
+time, 99.5 CPU-minutes, and gave the same figures to the printed digits. The spec check
+took 2796 s and its faults 298 s. The two runs did the same work, so the machine alone
+moved the CPU time by 11 %. Both are within the budget, but the second by only half a
+minute, so the next configuration must be paid for by a further cut. The model bench's
+delay runs, with their 0.5 ns step limit over the whole forced ramp, are the next place.

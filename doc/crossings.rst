@@ -288,6 +288,8 @@ is where the ramp bench once stopped with "timestep too small" at comp_h's first
 ramp bench alone was run there at commit 9939159 with the wire loads and the sign-off
 options (trtol=1): it runs to its end with no "timestep too small" in its log, 1.1628 MHz
 after the supply ramp and a swing of 100.49 %, in 127 s of CPU
-(``signoff sim benches/checks/crossings.toml ramp --corner ff_hot_2v7_bcs``). The other
+(``signoff sim benches/checks/crossings.toml ramp --corner ff_hot_2v7_bcs``). With the
+20 ns step limit, at commit d11bc89, it runs to its end again with the same figures,
+1.1628 MHz and 100.49 %, in 60 s of CPU alone on the machine. The other
 benches were not run at this crossing, and the tables above were not run again after
 the wire loads and the stronger level_up went in.

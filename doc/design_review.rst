@@ -206,12 +206,12 @@ covers each now. Their figures are from the runs that the entries name.
        whole model bench, the osc bench stops at 7.5 us, the transient benches have a 20 ns
        step limit instead of 5 ns, the model bench runs one simulation at a time and the
        flow one thread, so that nothing runs beyond the cores
-     - the CI run of b97b09c on a clean clone limited to two cores: 5335 s of user and 39 s
-       of system time, 89.6 CPU-minutes (doc/cpu_times.rst)
+     - the CI runs of b97b09c and d11bc89 on clean clones limited to two cores: 89.6 and
+       99.5 CPU-minutes for the same work (doc/cpu_times.rst)
    * - E5
      - CI failed on a machine of two cores
      - high
      - .ci/run signs off each configuration with one job for each core, one configuration
        after the other, and then runs the tests
-     - the CI run of b97b09c on a clean clone limited to two cores: green in 47 min 36 s,
-       SIGNOFF PASS for both configurations, 87 tests passed
+     - the CI runs of b97b09c and d11bc89 on clean clones limited to two cores: green in
+       47 min 36 s and 52 min 17 s, SIGNOFF PASS for both configurations, 87 tests passed

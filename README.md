@@ -67,8 +67,10 @@ calibrate to code 2 instead of 4.
 `.ci/run` signs off each configuration with one sign-off job for each core, one after the
 other, and then runs the tests. On a clean clone of b97b09c limited to two cores
 (`taskset -c 0,1`, an empty HOME) it passed in 47 min 36 s of wall time, within CI's 120
-minutes, with 5335 s of user and 39 s of system time. That is 89.6 CPU-minutes, within the
-budget of 100 (doc/cpu_times.rst).
+minutes, with 5335 s of user and 39 s of system time (89.6 CPU-minutes). The same run on
+d11bc89, which changes only docs and a plot script, passed in 52 min 17 s with 5930 s and
+38 s (99.5 CPU-minutes) and the same figures. Both are within the budget of 100, but the
+spread between them leaves no room for another configuration (doc/cpu_times.rst).
 
 The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
 27 C, and the temp bench gives the same figures at both slow corners because it sets the
