@@ -221,5 +221,8 @@ window of the start-up plot, passed in 52 min 17 s with 5930 s of user and 38 s 
 time, 99.5 CPU-minutes, and gave the same figures to the printed digits. The spec check
 took 2796 s and its faults 298 s. The two runs did the same work, so the machine alone
 moved the CPU time by 11 %. Both are within the budget, but the second by only half a
-minute, so the next configuration must be paid for by a further cut. The model bench's
-delay runs, with their 0.5 ns step limit over the whole forced ramp, are the next place.
+minute, so the next configuration must be paid for by a further cut. The largest items
+left are the supply, temp and trim benches at ss_cold and ff_cold and the 28 runs of the
+osc bench (the table above). In the model bench, now one simulation at a time, the
+whole-oscillator runs took 657 s over the four corners in the CI run of d11bc89 and the
+delay runs 246 s, going by their files' times.
