@@ -211,6 +211,13 @@ Start-up plot after the shorter osc run
   after the enable, and scripts/plot_datasheet.py still drew 5 us after it. Fix: the
   start-up plot ends 4.5 us after the enable, and its test follows.
 
+Flow under make's job flags
+  ``make bench-times`` at commit dfdd11b stopped its flow run with "No rule to make target
+  2_1_floorplan.sdc". Cause: flow/run.sh ran ORFS's make with the -k and job-server flags
+  of the calling make -j, so the floorplan steps ran out of order. Fix: flow/run.sh clears
+  MAKEFLAGS, MFLAGS and MAKELEVEL before it starts ORFS. ``make -j2 build/times/flow_none``
+  then ran the flow through with the same slacks.
+
 Silent accuracy miss of busro_cal
   With the ss_hot table scaled so that f(0) is 0.988 MHz, the search ended at code 0 with
   done 1 and fail 0 at -1.2 %, and where fail did rise, trim went back to code 24, 25 %

@@ -169,6 +169,9 @@ signed off.
   run stopped there under make's job flags (flow/run.sh now clears them). The
   bench-by-bench table of doc/cpu_times.rst is from that run, with single benches timed
   again after the change.
+- The temp bench's code search lands on code 3 at both slow corners (0.992 MHz at 27 C),
+  more than half a trim step from 1 MHz, because the trim copy's current ratio leaves out
+  the turning delays. Row drift is judged at that code (signoff/pending, temp_search).
 - trtol=1 stays in the sign-off options, because without it the comparators' trips stop
   the transient benches, the osc bench at tt and every transient bench at ff_cold even
   with 20 pF of decoupling on VDD (signoff/pending, comparator_trips).
