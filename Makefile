@@ -18,7 +18,7 @@ $(VENV)/.done:
 	$(VENV)/bin/pip install -q --no-cache-dir numpy scipy pytest matplotlib gdstk
 	touch $@
 
-# The drawn core is the only built input of the sign-off runs
+# The drawn blocks are the only built inputs of the sign-off runs
 build: venv layout
 
 # Whole oscillator at typical, with a plot of clk and the triangle
@@ -109,12 +109,13 @@ build/times/%: venv
 wire-loads:
 	python3 scripts/wire_loads.py --write
 
-# Drawn core and its plot
+# Drawn blocks and their plots, one script a block beside the shared primitives
+DRAWN := $(basename $(notdir $(filter-out layout/prims.py,$(wildcard layout/*.py))))
 layout: venv
-	$(VENV)/bin/python layout/core.py build/gds/core.gds
+	for block in $(DRAWN); do $(VENV)/bin/python layout/$$block.py build/gds/$$block.gds || exit 1; done
 
 layout-plot: layout
-	$(PYTHON_EXE) scripts/plot_layout.py build/gds/core.gds doc/core_layout.png
+	for block in $(DRAWN); do $(PYTHON_EXE) scripts/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 # Model bench at one corner
 model: build
