@@ -7,7 +7,7 @@ CONFIG := signoff/busro.toml
 CORNER ?= tt
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all venv build main test signoff plots sim checks supply-codes temp-curve bench-times layout layout-plot model params fsm flow wire-loads clean
+.PHONY: all venv build main test signoff plots sim checks supply-codes temp-curve bench-times branch-mismatch layout layout-plot model params fsm flow wire-loads clean
 
 all: build test
 
@@ -75,8 +75,8 @@ $(SUPPLY_CODES)/run_%:
 TEMP_CURVE := build/temp_curve
 temp-curve: build
 	mkdir -p $(TEMP_CURVE)
-	sed -e 's/^let ftemp = vector(3)/let ftemp = vector(7)/' -e 's/^foreach tc 27 -40 105$$/foreach tc 27 -40 105 -20 0 50 80/' benches/temp.sp > $(TEMP_CURVE)/tempcurve.sp
-	grep -q '^foreach tc 27 -40 105 -20 0 50 80$$' $(TEMP_CURVE)/tempcurve.sp
+	sed -e 's/^let ftemp = vector(3)/let ftemp = vector(7)/' -e 's/^foreach tc -40 105$$/foreach tc -40 105 -20 0 50 80/' benches/temp.sp > $(TEMP_CURVE)/tempcurve.sp
+	grep -q '^foreach tc -40 105 -20 0 50 80$$' $(TEMP_CURVE)/tempcurve.sp
 	printf 'include = "signoff/busro.toml"\n[[bench]]\nname = "tempcurve"\ndeck = "$(TEMP_CURVE)/tempcurve.sp"\n' > $(TEMP_CURVE)/curve.toml
 	$(MAKE) -k -j4 --no-print-directory $(foreach corner,$(MODEL_CORNERS),$(TEMP_CURVE)/run_$(corner))
 
@@ -104,6 +104,17 @@ build/times/%: venv
 	case $$corner in mismatch_*) samples=20; corner=$${corner#mismatch_} ;; none) corner=tt ;; esac; \
 	echo "bench-times: $$bench at $$corner, $$samples samples"; \
 	/usr/bin/time -f '%U %S %e' -o $@.time signoff sim $(CONFIG) $$bench --corner $$corner --samples $$samples -j 1 --out $@ > $@.log 2>&1
+
+# Branch bench of the drawn core over 100 mismatch samples at tt
+# The bench aborts instead of falling back to a transient operating point, so every
+# sample must solve on its own, and the log check confirms that none fell back.
+BRANCH_MISMATCH := build/branch_mismatch
+branch-mismatch: build
+	signoff sim signoff/busro_core.toml branch --corner tt --samples 100 --out $(BRANCH_MISMATCH)
+	@runs=$$(ls -d $(BRANCH_MISMATCH)/spec/branch/tt_sample_* | wc -l); \
+	fallback=$$(grep -l -e "Transient op" -e "stepping failed" -e "could not be simulated" $(BRANCH_MISMATCH)/spec/branch/*/run.log | wc -l); \
+	echo "branch-mismatch: $$runs samples, $$fallback with a failed or transient operating point"; \
+	[ "$$runs" -eq 100 ] && [ "$$fallback" -eq 0 ]
 
 # Estimated wire loads of the schematic blocks, rewritten after a block changes
 wire-loads:

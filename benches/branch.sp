@@ -22,6 +22,14 @@ xref VDD 0 en_h vmid pcas rtop pg reference
 xres VDD 0 rtop t0_h t1_h t2_h t3_h t4_h t5_h trim_res
 xbias VDD 0 en_h pg pcas ncas nbias pbias bias
 
+* Start the operating point near the running reference
+* The loop's zero-current state is also a solution, and from a start at 0 V the solver
+* needs gmin stepping that fails in about one mismatch sample in seven.
+.nodeset v(pg)={vdd-0.78} v(rtop)={vdd/2} v(vmid)={vdd/2} v(xref.nd)={vdd-0.28} v(xref.load)={vdd-0.77}
++ v(xref.ntb)=0.63 v(xref.tail)=0.69 v(xref.comp)={vdd/2} v(pcas)={vdd-1.12} v(ncas)=1.0 v(nbias)=0.67
++ v(pbias)={vdd-0.72}
+.option itl1=1000
+
 * Dummy node on vmid, as the buffer holds it
 edum dummy 0 vmid 0 1
 
@@ -43,6 +51,9 @@ xcore VDD 0 en_h pg pcas ncas php phpb phn phnb tri dummy core
 .csparam vsupply={vdd}
 
 .control
+* Abort instead of falling back to a transient operating point
+optran 1 1 1 0 1n 0
+
 * Keep every result in the constants plot, because each analysis opens a new plot
 let ich = vector(3)
 let idis = vector(3)

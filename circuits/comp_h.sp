@@ -50,19 +50,4 @@ XMP5 set_h y2 VDD VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMUA a en_h VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMUB b en_h VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMUY y en_h VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* estimated wire loads, 1.3 fF per device terminal
-cw_ts ts VSS 9.1f
-cw_nbias nbias VSS 7.8f
-cw_tail tail VSS 3.9f
-cw_en_h en_h VSS 5.2f
-cw_a a VSS 9.1f
-cw_tri tri VSS 1.3f
-cw_b b VSS 9.1f
-cw_vh vh VSS 1.3f
-cw_xa xa VSS 5.2f
-cw_y y VSS 5.2f
-cw_y1 y1 VSS 5.2f
-cw_y2 y2 VSS 5.2f
-cw_set_h set_h VSS 2.6f
 .ends

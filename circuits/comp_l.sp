@@ -53,19 +53,4 @@ XMPO rst_h y1 VDD VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMDA a en_b VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMDB b en_b VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMUY y en_h VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* estimated wire loads, 1.3 fF per device terminal
-cw_en_b en_b VSS 7.8f
-cw_en_h en_h VSS 3.9f
-cw_ts ts VSS 9.1f
-cw_pbias pbias VSS 7.8f
-cw_tail tail VSS 3.9f
-cw_a a VSS 9.1f
-cw_tri tri VSS 1.3f
-cw_b b VSS 9.1f
-cw_vl vl VSS 1.3f
-cw_xa xa VSS 5.2f
-cw_y y VSS 5.2f
-cw_y1 y1 VSS 5.2f
-cw_rst_h rst_h VSS 2.6f
 .ends

@@ -2,10 +2,11 @@
 .subckt ladder VDD VSS en_h vh vmid vl
 
 * four equal rhigh segments, 250 kOhm each at tt
-XR1 VDD vh VSS rhigh w=1u l=169u
-XR2 vh vmid VSS rhigh w=1u l=169u
-XR3 vmid vl VSS rhigh w=1u l=169u
-XR4 vl bottom VSS rhigh w=1u l=169u
+* The width is set by the span's matching, about 0.025 % of VDD in sigma.
+XR1 VDD vh VSS rhigh w=4u l=720u
+XR2 vh vmid VSS rhigh w=4u l=720u
+XR3 vmid vl VSS rhigh w=4u l=720u
+XR4 vl bottom VSS rhigh w=4u l=720u
 
 * enable switch, about 0.3 kOhm, shifts vmid by under 0.02%
 XMN1 bottom en_h VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -14,11 +15,4 @@ XMN1 bottom en_h VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20
 XC1 vh VSS cap_cmim w=15u l=15u
 XC2 vmid VSS cap_cmim w=15u l=15u
 XC3 vl VSS cap_cmim w=15u l=15u
-
-* estimated wire loads, 1.3 fF per device terminal
-cw_vh vh VSS 3.9f
-cw_vmid vmid VSS 3.9f
-cw_vl vl VSS 3.9f
-cw_bottom bottom VSS 2.6f
-cw_en_h en_h VSS 1.3f
 .ends

@@ -104,90 +104,4 @@ XMP4 bypass4 t4_h VDD VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd
 XMN4 bypass4 t4_h VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP5 bypass5 t5_h VDD VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN5 bypass5 t5_h VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* estimated wire loads, 1.3 fF per device terminal
-cw_rtop rtop VSS 1.3f
-cw_base1 base1 VSS 2.6f
-cw_base2 base2 VSS 2.6f
-cw_base3 base3 VSS 2.6f
-cw_base4 base4 VSS 2.6f
-cw_base5 base5 VSS 2.6f
-cw_base6 base6 VSS 2.6f
-cw_base7 base7 VSS 2.6f
-cw_base8 base8 VSS 2.6f
-cw_n6 n6 VSS 3.9f
-cw_s5_1 s5_1 VSS 2.6f
-cw_s5_2 s5_2 VSS 2.6f
-cw_s5_3 s5_3 VSS 2.6f
-cw_s5_4 s5_4 VSS 2.6f
-cw_s5_5 s5_5 VSS 2.6f
-cw_s5_6 s5_6 VSS 2.6f
-cw_s5_7 s5_7 VSS 2.6f
-cw_s5_8 s5_8 VSS 2.6f
-cw_s5_9 s5_9 VSS 2.6f
-cw_s5_10 s5_10 VSS 2.6f
-cw_s5_11 s5_11 VSS 2.6f
-cw_s5_12 s5_12 VSS 2.6f
-cw_s5_13 s5_13 VSS 2.6f
-cw_s5_14 s5_14 VSS 2.6f
-cw_s5_15 s5_15 VSS 2.6f
-cw_s5_16 s5_16 VSS 2.6f
-cw_s5_17 s5_17 VSS 2.6f
-cw_s5_18 s5_18 VSS 2.6f
-cw_s5_19 s5_19 VSS 2.6f
-cw_s5_20 s5_20 VSS 2.6f
-cw_s5_21 s5_21 VSS 2.6f
-cw_s5_22 s5_22 VSS 2.6f
-cw_s5_23 s5_23 VSS 2.6f
-cw_s5_24 s5_24 VSS 2.6f
-cw_s5_25 s5_25 VSS 2.6f
-cw_s5_26 s5_26 VSS 2.6f
-cw_s5_27 s5_27 VSS 2.6f
-cw_s5_28 s5_28 VSS 2.6f
-cw_s5_29 s5_29 VSS 2.6f
-cw_s5_30 s5_30 VSS 2.6f
-cw_s5_31 s5_31 VSS 2.6f
-cw_n5 n5 VSS 5.2f
-cw_s4_1 s4_1 VSS 2.6f
-cw_s4_2 s4_2 VSS 2.6f
-cw_s4_3 s4_3 VSS 2.6f
-cw_s4_4 s4_4 VSS 2.6f
-cw_s4_5 s4_5 VSS 2.6f
-cw_s4_6 s4_6 VSS 2.6f
-cw_s4_7 s4_7 VSS 2.6f
-cw_s4_8 s4_8 VSS 2.6f
-cw_s4_9 s4_9 VSS 2.6f
-cw_s4_10 s4_10 VSS 2.6f
-cw_s4_11 s4_11 VSS 2.6f
-cw_s4_12 s4_12 VSS 2.6f
-cw_s4_13 s4_13 VSS 2.6f
-cw_s4_14 s4_14 VSS 2.6f
-cw_s4_15 s4_15 VSS 2.6f
-cw_n4 n4 VSS 5.2f
-cw_s3_1 s3_1 VSS 2.6f
-cw_s3_2 s3_2 VSS 2.6f
-cw_s3_3 s3_3 VSS 2.6f
-cw_s3_4 s3_4 VSS 2.6f
-cw_s3_5 s3_5 VSS 2.6f
-cw_s3_6 s3_6 VSS 2.6f
-cw_s3_7 s3_7 VSS 2.6f
-cw_n3 n3 VSS 5.2f
-cw_s2_1 s2_1 VSS 2.6f
-cw_s2_2 s2_2 VSS 2.6f
-cw_s2_3 s2_3 VSS 2.6f
-cw_n2 n2 VSS 5.2f
-cw_s1_1 s1_1 VSS 2.6f
-cw_n1 n1 VSS 5.2f
-cw_bypass5 bypass5 VSS 3.9f
-cw_bypass4 bypass4 VSS 3.9f
-cw_bypass3 bypass3 VSS 3.9f
-cw_bypass2 bypass2 VSS 3.9f
-cw_bypass1 bypass1 VSS 3.9f
-cw_bypass0 bypass0 VSS 3.9f
-cw_t0_h t0_h VSS 2.6f
-cw_t1_h t1_h VSS 2.6f
-cw_t2_h t2_h VSS 2.6f
-cw_t3_h t3_h VSS 2.6f
-cw_t4_h t4_h VSS 2.6f
-cw_t5_h t5_h VSS 2.6f
 .ends

@@ -199,6 +199,19 @@ covers each now. Their figures are from the runs that the entries name.
        14.7 to 20.0 ns at tt and from 22.7 to 30.7 ns at ss_hot, and C_eff on tri from 1.955
        to 1.967 pF at tt (tables of a2a72ad and 9939159); row supply went from 0.98 to 1.06 %
        to 1.18 to 1.30 % over the corners (CI runs of 899a5d1 and 9939159)
+   * - D7
+     - One mismatch sample in seven failed its DC operating point, and ngspice fell back to a
+       transient operating point without a word in any figure (duty 45.4 to 55.3 %)
+     - high
+     - the branch bench starts its operating points from a nodeset near the running reference
+       (gate line, tail, load, cascode and bias lines), allows 1000 iterations a step, and
+       turns the transient fallback off with ``optran 1 1 1 0 1n 0``, so that a point that
+       does not solve aborts the run and fails its row; the block benches with mismatch rows
+       do the same
+     - ``make branch-mismatch`` (100 samples at tt, extracted core): every sample solved with
+       no failed gmin stepping and no transient operating point, duty 49.157 to 50.759 %
+       (sigma 0.362 %); with the nodeset alone 3 of 100 samples failed their operating point,
+       and were reported as failed runs, not figures
    * - E2
      - CI took 115 CPU-minutes
      - medium

@@ -253,3 +253,36 @@ Model decks without the routes between blocks
   them the one on tri, about 0.5 % of its capacitance. Fix: both decks carry the same
   routes. The error is then 0.049 % at tt, 0.084 % at ss_hot, 0.060 % at ss_cold and 0.063 %
   at ff_cold (``signoff sim signoff/busro.toml model`` at each corner, commit 9939159).
+
+Branch currents from a transient operating point
+  Over 100 mismatch samples of the branch bench at tt (extracted core), 14 met a singular
+  matrix at trim_res's inner nodes or a failed gmin stepping, and in 9 of them ngspice fell
+  back to a transient operating point, which gave a duty of up to 57.4 %. Cause: the
+  reference loop's zero-current state is also a solution, and from a start at 0 V the
+  solver needs gmin stepping, which fails in some samples within the default 100
+  iterations a step. Fix: a nodeset near the running reference and bias lines, 1000
+  iterations a step, and ``optran 1 1 1 0 1n 0`` in the .control section, so that a point
+  that does not solve aborts the run instead of giving a figure. With the nodeset alone,
+  3 of 100 samples failed and were reported as failed runs. With all three, every sample
+  solved (``make branch-mismatch``).
+
+Ladder span under mismatch
+  The first drawn ladder, four rhigh segments of w=1u l=169u interleaved ABCDDCBA, gave a
+  span (vh - vl)/VDD of 49.881 to 50.142 % over 20 mismatch samples at tt, against 49.9 to
+  50.1 %, and the schematic the same. Cause: the kit's rhigh mismatch gives a 1 um wide
+  segment of that length about 0.43 % of sigma. Fix: w=4u l=720u, drawn as 32 strips of
+  90 um interleaved ABCDDCBA four times, which gives 49.959 to 50.041 % at tt and 49.950 to
+  50.047 % at the other three corners (``signoff sim signoff/busro_ladder.toml ladder_span
+  --corner CORNER --samples 20``). The wider resistors add about 1.1 pF of body
+  capacitance along the ladder, and vmid settles within 0.1 % about 1.95 us after enable
+  instead of 1.10 us.
+
+Comparator offsets under mismatch
+  The drawn comp_h and comp_l miss their offset rows over 20 mismatch samples at tt:
+  comp_h -8.1 to 17.9 mV (sigma 5.9 mV) and comp_l -18.9 to 14.7 mV (sigma 10.2 mV),
+  against 10 mV (``signoff run`` of each block's configuration, with the same spread on the
+  schematics). Cause: the first cut sized comp_h's pair for 3 mV of sigma per device, not
+  per pair, and left the loads small to keep a and b fast; comp_l's offset comes mostly
+  from its 0.4u/0.6u diode loads (7.4 mV each) and 0.3u/0.8u cross pair (4.3 mV each).
+  Not fixed yet: larger pairs and loads add capacitance on a and b, where tau already misses
+  its budget (signoff/pending).

@@ -115,6 +115,30 @@ def mos(x0, yb, width, length, gates, head="top", tied=(), head_y=None, bare=Fal
     return strips, [left + length / 2 for left in lefts], head_y
 
 
+def device(x0, yb, width, length, gate, head, head_y=None):
+    """One finger with its Metal1 strips padded out for narrow widths.
+
+    Returns the left strip, the right strip, the gate centre and the head height.
+    """
+    if head_y is None and width < 0.6:
+        head_y = yb + width + 0.4 if head == "top" else yb - 0.4
+    strips, gates, head_y = mos(x0, yb, width, length, [gate], head, head_y=head_y)
+    if width < 0.6:
+        pads(strips, yb, width)
+    return strips[0], strips[1], gates[0], head_y
+
+
+def pads(strips, yb, width):
+    """Give narrow strips enough Metal1 around their single contact."""
+    for x in strips:
+        box(METAL[1], x - 0.18, yb + width / 2 - 0.13, x + 0.18, yb + width / 2 + 0.13)
+
+
+def strap(x, low, high):
+    """Extend a strip's Metal1 between two heights."""
+    box(METAL[1], x - 0.18, low, x + 0.18, high)
+
+
 def ring(x0, y0, x1, y1, implant=None):
     """Tie ring of 0.6 um diffusion, contacted and covered in Metal1 all round."""
     for a, b, c, d in ((x0, y0, x1, y0 + SD), (x0, y1 - SD, x1, y1), (x0, y0, x0 + SD, y1), (x1 - SD, y0, x1, y1)):
@@ -162,26 +186,38 @@ def write(default):
 POLYRES, SALBLOCK, EXTBLOCK, NSD = (128, 0), (28, 0), (111, 0), (7, 0)
 
 
-def resistor(x0, y0, width, length, kind="rppd"):
+def resistor(x0, y0, width, length, kind="rppd", across=False):
     """Straight poly resistor, body from y0 up, with a contacted Metal1 head at each end.
 
-    kind is rppd (pSD) or rhigh (pSD and nSD). Returns the heights of the two heads'
-    Metal1 centres, bottom first.
+    kind is rppd (pSD) or rhigh (pSD and nSD). With across, the body lies along x from x0
+    instead, and x0, y0 and the result are exchanged. Returns the heights (across: the x)
+    of the two heads' Metal1 centres, bottom (left) first.
     """
+    def put(layer, a0, b0, a1, b1):
+        if across:
+            box(layer, b0, a0, b1, a1)
+        else:
+            box(layer, a0, b0, a1, b1)
+
+    if across:
+        x0, y0 = y0, x0
     x1, y1 = x0 + width, y0 + length
     inner = 0.18 if kind == "rhigh" else 0.0
-    box(POLYRES, x0, y0, x1, y1)
-    box(SALBLOCK, x0 - 0.2, y0, x1 + 0.2, y1)
-    box(EXTBLOCK, x0 - 0.2, y0, x1 + 0.2, y1)
+    put(POLYRES, x0, y0, x1, y1)
+    put(SALBLOCK, x0 - 0.2, y0, x1 + 0.2, y1)
+    put(EXTBLOCK, x0 - 0.2, y0, x1 + 0.2, y1)
     implants = (PSD, NSD) if kind == "rhigh" else (PSD,)
     for implant in implants:
-        box(implant, x0 - 0.18, y0, x1 + 0.18, y1)
+        put(implant, x0 - 0.18, y0, x1 + 0.18, y1)
     heads = []
     for edge, sign in ((y0, -1), (y1, 1)):
-        box(GATPOLY, x0, edge, x1, edge + sign * 0.43)
+        put(GATPOLY, x0, edge, x1, edge + sign * 0.43)
         for layer in implants + (EXTBLOCK,):
-            box(layer, x0 - 0.18, edge - sign * inner, x1 + 0.18, edge + sign * 0.61)
-        cuts(x0 + 0.07, edge + sign * 0.2, x1 - 0.07, edge + sign * 0.36)
-        box(METAL[1], x0 + 0.02, edge + sign * 0.13, x1 - 0.02, edge + sign * 0.43)
+            put(layer, x0 - 0.18, edge - sign * inner, x1 + 0.18, edge + sign * 0.61)
+        if across:
+            cuts(edge + sign * 0.2, x0 + 0.07, edge + sign * 0.36, x1 - 0.07)
+        else:
+            cuts(x0 + 0.07, edge + sign * 0.2, x1 - 0.07, edge + sign * 0.36)
+        put(METAL[1], x0 + 0.02, edge + sign * 0.13, x1 - 0.02, edge + sign * 0.43)
         heads.append(edge + sign * 0.28)
     return heads

@@ -1,0 +1,172 @@
+"""PMOS-input comparator layout"""
+
+from prims import (CONT, METAL, NWELL, PSD, TGO, box, column, device, label, mos, pads, ring, square, stack, start,
+                   strap, wire, write)
+
+start("comp_l")
+
+
+# Set the rows and the ring edges
+LEFT, RIGHT = -9.7, 18.85
+NTAP_B, NTAP_T = 0.0, 16.8
+PI_B = 1.2
+TAIL_B = 2.8
+OUT_B = 6.0
+PAIR_B = 12.4
+WELL_T = NTAP_T + 0.62
+PTAP_B = WELL_T + 1.0
+LOAD_B = 20.2
+PTAP_T = 24.8
+HEAD = LOAD_B - 0.33
+TRACK_A, TRACK_B, TRACK_EN = 21.2, 22.1, 23.0
+BUS = PAIR_B - 0.5
+
+# Draw ties, well, implant and thick oxide
+ring(LEFT, NTAP_B, RIGHT, NTAP_T)
+ring(LEFT, PTAP_B, RIGHT, PTAP_T, PSD)
+box(NWELL, LEFT - 0.62, NTAP_B - 0.62, RIGHT + 0.62, WELL_T)
+box(PSD, -8.8, PI_B - 0.45, 17.8, PAIR_B + 2.95)
+box(TGO, LEFT - 1.0, NTAP_B - 1.0, RIGHT + 1.0, PTAP_T + 0.5)
+
+# Draw the gated pull-up of the first buffer stage
+# Its gate is contacted at one point only, so that VDD strips can cross it on Metal1.
+strips, _, pi_head = mos(-7.9, PI_B, 0.3, 20, ["en_b"], "top", head_y=PI_B + 0.7, bare=True)
+pads(strips, PI_B, 0.3)
+strap(strips[0], NTAP_B + 0.3, PI_B + 0.28)
+pi_vdd, pi_y1 = strips
+
+# Draw the tail units and the enable switch
+strips, _, tail_head = mos(-5.1, TAIL_B, 8, 1, ["pbias"] * 6, "top")
+for x in strips[::2]:
+    strap(x, NTAP_B + 0.3, TAIL_B + 0.2)
+for x in strips[1::2]:
+    stack(x, TAIL_B + 1.0, 1, 2)
+label("pbias", 1, 0, tail_head)
+ts, tail, en_gate, en_head = device(5.6, TAIL_B, 4, 0.5, "en_b", "top")
+stack(ts, TAIL_B + 1.0, 1, 2)
+wire(2, [(strips[1], TAIL_B + 1.0), (ts, TAIL_B + 1.0)])
+
+# Take tail clear of the enable gate's via before it rises to the bus
+stack(tail, TAIL_B + 3.2, 1, 2)
+wire(2, [(tail, TAIL_B + 3.2), (tail + 0.4, TAIL_B + 3.2), (tail + 0.4, BUS)])
+stack(tail + 0.4, BUS, 1, 2)
+
+# Draw the input pair
+# Each side is four 2u fingers in the order A A B B B B A A, so every drain strip
+# is shared and the a and b junctions stay small. The end dummies sit on tail.
+gates = ["tail", "tri", "tri", "vl", "vl", "vl", "vl", "tri", "tri", "tail"]
+strips, _, pair_head = mos(-8.3, PAIR_B, 2, 1, gates, "top", tied=(0, 9))
+nets = ["tail", "tail", "a", "tail", "b", "tail", "b", "tail", "a", "tail", "tail"]
+for x, net in zip(strips, nets):
+    if net == "tail":
+        strap(x, BUS - 0.15, PAIR_B + 0.2)
+    else:
+        stack(x, PAIR_B + (0.5 if net == "a" else 1.3), 1, 2)
+box(METAL[1], strips[0] - 0.18, BUS - 0.15, strips[-1] + 0.18, BUS + 0.15)
+wire(2, [(-4.8, PAIR_B + 0.5), (4.8, PAIR_B + 0.5)])
+wire(2, [(-1.6, PAIR_B + 1.3), (1.6, PAIR_B + 1.3)])
+
+# Bring tri and vl out to the left edge
+for x in (-4.8, 4.8):
+    stack(x, pair_head, 1, 2)
+wire(2, [(LEFT - 0.3, pair_head), (4.8, pair_head)])
+label("tri", 2, LEFT, pair_head)
+strap(0, pair_head, pair_head + 0.92)
+stack(0, pair_head + 0.77, 1, 2)
+wire(2, [(LEFT - 0.3, pair_head + 0.77), (0, pair_head + 0.77)])
+label("vl", 2, LEFT, pair_head + 0.77)
+
+# Draw the fold diode and the output PMOS beside the pair
+# Their heads face the tail so that the sources can run up to the ring.
+pd_xa, pd_vdd, pd_gate, fold_head = device(9.0, PAIR_B, 0.6, 0.5, "xa", "bottom")
+p3_vdd, p3_y, p3_gate, _ = device(11.0, PAIR_B, 2.05, 0.5, "xa", "bottom", head_y=fold_head)
+box(METAL[1], pd_xa - 0.18, fold_head - 0.18, p3_gate + 0.25, fold_head + 0.18)
+strap(pd_xa, fold_head, PAIR_B + 0.15)
+for x in (pd_vdd, p3_vdd):
+    strap(x, PAIR_B + 0.15, NTAP_T - 0.3)
+
+# Draw the y pull-up, the buffer PMOS and the enable inverter PMOS
+uy_vdd, uy_y, uy_gate, low_head = device(11.0, OUT_B + 1.5, 0.5, 0.5, "en_h", "top", head_y=OUT_B + 2.33)
+po_vdd, po_out, po_gate, po_head = device(13.65, OUT_B, 2, 0.5, "y1", "bottom")
+pe_vdd, pe_enb, pe_gate, _ = device(15.75, OUT_B + 1.0, 1, 0.5, "en_h", "top", head_y=low_head)
+strap(uy_vdd, NTAP_B + 0.3, OUT_B + 1.7)
+strap(pe_vdd, NTAP_B + 0.3, OUT_B + 1.3)
+strap(po_vdd, OUT_B + 1.8, NTAP_T - 0.3)
+
+# Draw the loads, mirrored about the pair's axis
+# The diodes share one source strip on the axis. Drains reach the tracks above the
+# row and sources run up to the ring.
+(da_a, d_vss, db_b), _, _ = mos(-1.5, LOAD_B, 0.4, 0.6, ["a", "b"], "bottom", tied=(0, 1), head_y=HEAD)
+pads((da_a, d_vss, db_b), LOAD_B, 0.4)
+xa_vss, xa_a, xa_gate, _ = device(-3.8, LOAD_B, 0.3, 0.8, "b", "bottom", head_y=HEAD)
+xb_b, xb_vss, xb_gate, _ = device(1.8, LOAD_B, 0.3, 0.8, "a", "bottom", head_y=HEAD)
+ma_vss, ma_a, ma_gate, _ = device(-5.9, LOAD_B, 0.5, 0.6, "en_b", "bottom", head_y=HEAD)
+mb_b, mb_vss, mb_gate, _ = device(4.1, LOAD_B, 0.5, 0.6, "en_b", "bottom", head_y=HEAD)
+
+# Draw the fold, the output stage, the buffer NMOS and the enable inverter NMOS
+n2_vss, n2_xa, n2_gate, _ = device(6.2, LOAD_B, 0.4, 0.6, "a", "bottom", head_y=HEAD)
+n3_vss, n3_y, n3_gate, _ = device(8.3, LOAD_B, 1.6, 0.6, "b", "bottom", head_y=HEAD)
+ni_vss, ni_y1, ni_gate, _ = device(11.5, LOAD_B, 1.2, 0.6, "y", "bottom", head_y=HEAD)
+no_vss, no_out, no_gate, _ = device(13.55, LOAD_B, 1.0, 0.6, "y1", "bottom", head_y=HEAD)
+ne_vss, ne_enb, ne_gate, _ = device(15.65, LOAD_B, 0.5, 0.6, "en_h", "bottom", head_y=HEAD)
+
+# Tie every NMOS source to the ring above
+for x in (d_vss, xa_vss, xb_vss, ma_vss, mb_vss, n2_vss, n3_vss, ni_vss, no_vss, ne_vss):
+    strap(x, LOAD_B + 0.15, PTAP_T - 0.3)
+
+# Join the load drains on their tracks
+for x in (ma_a, xa_a, da_a):
+    strap(x, LOAD_B + 0.15, TRACK_A + 0.15)
+    stack(x, TRACK_A, 1, 2)
+for x in (db_b, xb_b, mb_b):
+    strap(x, LOAD_B + 0.15, TRACK_B + 0.15)
+    stack(x, TRACK_B, 1, 2)
+wire(2, [(ma_a, TRACK_A), (n2_gate, TRACK_A)])
+wire(2, [(xa_gate, TRACK_B), (n3_gate, TRACK_B)])
+wire(2, [(ma_gate, TRACK_EN), (ne_enb, TRACK_EN)])
+
+# Lift each gate to its track
+for x, track in ((xa_gate, TRACK_B), (xb_gate, TRACK_A), (ma_gate, TRACK_EN), (mb_gate, TRACK_EN),
+                 (n2_gate, TRACK_A), (n3_gate, TRACK_B)):
+    column(x, [(HEAD, 1), (track, 2)])
+
+# Run a and b up from the pair
+column(-1.55, [(PAIR_B + 0.5, 2), (TRACK_A, 2)])
+column(1.55, [(PAIR_B + 1.3, 2), (TRACK_B, 2)])
+
+# Run en_b from both inverter drains and both PMOS gates to the track
+square(CONT, en_gate, pi_head, 0.16)
+square(METAL[1], en_gate, pi_head, 0.36)
+column(en_gate, [(pi_head, 1), (en_head, 1), (TRACK_EN, 2)])
+column(pe_enb, [(OUT_B + 1.5, 1), (LOAD_B + 0.25, 1), (TRACK_EN, 2)])
+
+# Run en_h to the three gates that take it
+column(pe_gate, [(low_head, 1), (HEAD, 1)])
+stack(uy_gate, low_head, 1, 2)
+wire(2, [(uy_gate, low_head), (pe_gate, low_head)])
+label("en_h", 3, pe_gate, (low_head + HEAD) / 2)
+
+# Run xa up to the fold
+# It drops to Metal2 below the row, because the output gate's column takes the straight way.
+column(pd_xa, [(PAIR_B + 0.3, 1), (HEAD - 0.57, 2)])
+stack(n2_xa, LOAD_B + 0.2, 1, 2)
+wire(2, [(pd_xa, HEAD - 0.57), (n2_xa, HEAD - 0.57), (n2_xa, LOAD_B + 0.2)])
+
+# Run y from both pull-ups to the output NMOS and the buffer gate
+column(p3_y, [(OUT_B + 1.75, 1), (PAIR_B + 1.0, 1), (HEAD, 1), (LOAD_B + 0.4, 2)])
+stack(n3_y, LOAD_B + 0.4, 1, 2)
+wire(2, [(n3_y, LOAD_B + 0.4), (p3_y, LOAD_B + 0.4)])
+
+# Run the buffer nets between the rows
+column(pi_y1, [(PI_B + 0.15, 1), (po_head, 2), (HEAD, 2), (LOAD_B + 0.9, 1)])
+for x, y in ((po_gate, po_head), (no_gate, HEAD)):
+    stack(x, y, 1, 2)
+    wire(2, [(pi_y1, y), (x, y)])
+column(po_out, [(OUT_B + 1.0, 1), (LOAD_B + 0.5, 1)])
+label("rst_h", 3, po_out, LOAD_B + 0.5)
+
+# Label the supplies on their rings
+label("VDD", 1, 0, NTAP_B + 0.3)
+label("VSS", 1, 0, PTAP_T - 0.3)
+
+write("build/gds/comp_l.gds")
