@@ -35,8 +35,7 @@ test: venv
 	python3 -m pytest -v tests
 
 signoff: build
-	signoff run $(CONFIG)
-	signoff run signoff/busro_core.toml
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # Datasheet plots from the spec folder of the whole sign-off run
 # The temperature plot takes the seven temperatures of make temp-curve where they are there.

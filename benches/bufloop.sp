@@ -1,4 +1,9 @@
 * Dummy node buffer loop gain and edge excursion
+
+* Solve with KLU, because the default solver takes several times as long once the
+* extracted blocks bring their coupling capacitors
+.option klu
+
 * supplies, the buffer on its own ammeter
 vdd VDD 0 {vdd}
 vddb VDD vddb 0
@@ -46,7 +51,16 @@ cwpg pg 0 50f
 cwrt rtop 0 50f
 cwvm vmid 0 50f
 
+* Start the operating point near the running reference
+.nodeset v(pg)={vdd-0.78} v(rtop)={vdd/2} v(vmid)={vdd/2} v(xref.nd)={vdd-0.28} v(xref.load)={vdd-0.77}
++ v(xref.ntb)=0.63 v(xref.tail)=0.69 v(xref.comp)={vdd/2} v(pcas)={vdd-1.12} v(ncas)=1.0 v(nbias)=0.67
++ v(pbias)={vdd-0.72}
+.option itl1=1000
+
 .control
+* Abort instead of falling back to a transient operating point
+optran 1 1 1 0 1n 0
+
 * Keep the results in the constants plot, because each analysis opens a new plot
 let pm = vector(4)
 let ugf = vector(4)
@@ -94,15 +108,15 @@ echo "ugf_max_mhz = $&ugf_max_mhz"
 
 * Edge excursion at code 0, the phases toggling every 0.5 us
 * The step limit of 1 ns is set, because the default follows the 0.2 ns print step and
-* made this run most of the bench's time.
+* made this run most of the bench's time. One phase period after 2 us holds both edges.
 alter vph dc = 0
 alter vphb dc = $vdds
-tran 0.2n 5u 0 1n
+tran 0.2n 3u 0 1n
 let dv = v(dummy) - v(vmid)
-meas tran dvmax max dv from=2u to=5u
-meas tran dvmin min dv from=2u to=5u
-meas tran dvavg avg dv from=2u to=5u
-meas tran ibuf avg i(vddb) from=2u to=5u
+meas tran dvmax max dv from=2u to=3u
+meas tran dvmin min dv from=2u to=3u
+meas tran dvavg avg dv from=2u to=3u
+meas tran ibuf avg i(vddb) from=2u to=3u
 let dev_mv = 1000*max(abs(dvmax), abs(dvmin))
 let offset_mv = 1000*dvavg
 let idd_buf_ua = 1e6*ibuf

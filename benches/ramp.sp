@@ -1,4 +1,9 @@
 * Busro start from a supply ramp
+
+* Solve with KLU, because the default solver takes about twice as long once the
+* extracted blocks bring their coupling capacitors
+.option klu
+
 .include $ROOT/circuits/busro.sp
 
 * Both supplies ramp from 0 in 5 us with en tied high

@@ -1,4 +1,9 @@
 * Reference start-up and enable
+
+* Solve with KLU, because the default solver takes about twice as long once the
+* extracted blocks bring their coupling capacitors
+.option klu
+
 * Chain under test at code 24
 .subckt chain VDD en rtop pg
 ren en en_h 1k

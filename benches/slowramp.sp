@@ -1,4 +1,9 @@
 * Busro start from a slow supply ramp
+
+* Solve with KLU, because the default solver takes about twice as long once the
+* extracted blocks bring their coupling capacitors
+.option klu
+
 .include $ROOT/circuits/busro.sp
 
 * VDD rises in 12 us, VDD_CORE arrives from 4.8 to 7.2 us

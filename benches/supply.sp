@@ -1,4 +1,9 @@
 * Busro frequency over supply at a fixed code
+
+* Solve with KLU, because the default solver takes about twice as long once the
+* extracted blocks bring their coupling capacitors
+.option klu
+
 .include $ROOT/circuits/busro.sp
 
 * Supplies ramp in 0.2 us, then stay steady

@@ -1,4 +1,9 @@
 * Busro drift over temperature at the code trimmed at 27 C
+
+* Solve with KLU, because the default solver takes about twice as long once the
+* extracted blocks bring their coupling capacitors
+.option klu
+
 .include $ROOT/circuits/busro.sp
 
 * Supplies ramp in 0.2 us, then stay steady

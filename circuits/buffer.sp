@@ -45,18 +45,4 @@ XMP8 gp en_h VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.
 * About 0.94 pF slows the 2I step to 13 to 21 mV/ns, so the followers take over
 * before the excursion grows.
 XC2 dummy VSS cap_cmim w=25u l=25u
-
-* estimated wire loads, 1.3 fF per device terminal
-cw_enb enb VSS 5.2f
-cw_en_h en_h VSS 6.5f
-cw_nbl nbl VSS 6.5f
-cw_nbias nbias VSS 1.3f
-cw_pbl pbl VSS 6.5f
-cw_tail tail VSS 3.9f
-cw_o1 o1 VSS 5.2f
-cw_vmid vmid VSS 1.3f
-cw_vctrl vctrl VSS 6.5f
-cw_dummy dummy VSS 5.2f
-cw_gn gn VSS 5.2f
-cw_gp gp VSS 5.2f
 .ends

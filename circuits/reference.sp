@@ -47,19 +47,4 @@ XMS4 start enb VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.
 * Keep this pull-up weak, because it draws about 0.2 uA against XMS3 once the reference runs.
 XMS5 pullup enb VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS2 start rtop pullup VDD sg13_hv_pmos w=0.5u l=50u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* estimated wire loads, 1.3 fF per device terminal
-cw_enb enb VSS 5.2f
-cw_en_h en_h VSS 3.9f
-cw_pg pg VSS 13.0f
-cw_nd nd VSS 10.4f
-cw_rtop rtop VSS 9.1f
-cw_pcas pcas VSS 5.2f
-cw_ntb ntb VSS 6.5f
-cw_tail tail VSS 3.9f
-cw_load load VSS 5.2f
-cw_vmid vmid VSS 1.3f
-cw_comp comp VSS 2.6f
-cw_start start VSS 5.2f
-cw_pullup pullup VSS 2.6f
 .ends

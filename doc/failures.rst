@@ -286,3 +286,27 @@ Comparator offsets under mismatch
   from its 0.4u/0.6u diode loads (7.4 mV each) and 0.3u/0.8u cross pair (4.3 mV each).
   Not fixed yet: larger pairs and loads add capacitance on a and b, where tau already misses
   its budget (signoff/pending).
+
+Reference offset under mismatch
+  The drawn reference gives V(rtop) - vmid of -9.0 to 9.3 mV over 20 mismatch samples at
+  tt, against 2 mV, and the schematic 4.0 mV of sigma. Cause: the first cut sized the
+  3u/15u pair for about 1.5 mV, but the 2.5u/2u load mirror contributes most of the
+  offset. Scratch copies of the schematic gave 3.9 mV of sigma with the pair four times
+  larger, 1.6 mV with a 10u/8u mirror and 1.1 mV with both. Not fixed yet: a larger mirror
+  loads the OTA's output, and the loop's phase margin must be checked again at code 63
+  (signoff/pending).
+
+Slow transients with the extracted blocks
+  With ladder, trim_res and the core extracted, the osc bench at tt took 57 s of CPU
+  against 31 s with those blocks as schematics. Cause: trim_res's extraction joins its
+  160 nets with 673 coupling capacitors, 407 of them under 0.1 fF, and the default sparse
+  solver slows down on the denser matrix. Lumping the small ones to VSS in a scratch copy
+  gave 35 s with the same figures, and KLU on the unchanged extraction 30 s. Fix: the
+  transient benches, the model's block runs and bufloop solve with KLU. KLU alone failed
+  the operating point of the model's delay run at ff_cold (a singular matrix at a noise
+  node of the latch's PMOS, then gmin and source stepping), which the default solver finds
+  with gmin stepping in 160 s. With the branch bench's nodeset on the reference and bias
+  lines and 1000 iterations a step, KLU finds it in 20 s with the same delay. The model
+  bench then took 193 to 212 s of CPU a corner with the same figures, against 295 s at tt
+  and 861 s at ff_cold with the default solver in its block runs. jitter keeps the default
+  solver, because KLU breaks .noise.

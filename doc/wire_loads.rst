@@ -2,8 +2,10 @@ Estimated wire loads
 ====================
 
 Every block that is not drawn is simulated with an estimated wire load on each of its
-nets, and every net between blocks with an estimated route. The drawn core carries none,
-because its extracted layout brings its own wiring.
+nets, and every net between blocks with an estimated route. The drawn blocks (core,
+ladder, trim_res, reference, comp_h, comp_l and buffer) carry none, because their
+extracted layouts bring their own wiring. Only bias, latch, driver, level_up and
+level_down still carry estimates.
 
 The rule is scaled on the core's extraction. Its signal nets (every net but VDD and VSS)
 carry 169 fF of extracted capacitance on 127 device terminals, about 1.3 fF a terminal,

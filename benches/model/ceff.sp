@@ -1,4 +1,9 @@
 * Busro model, integrator capacitance with the comparator inputs
+
+* Solve with KLU, because the default solver takes several times as long once the
+* extracted blocks bring their coupling capacitors
+.option klu
+
 * The driver sets vl_tap, vh_tap and slope from the branch-current run.
 
 * Supply and enable
@@ -50,9 +55,14 @@ vphnb phnb 0 pwl(0 {vdd} {tswap} {vdd} {tswap + 2n} 0)
 
 xcore VDD 0 en_h pg pcas ncas php phpb phn phnb tri dummy core
 
-* Start the operating point from the ladder's own division
-* Without it the operating point can fail at ff_cold (timestep too small at vh).
+* Start the operating point from the ladder's division and the running reference
+* Without it the operating point can fail at ff_cold (timestep too small at vh), and
+* with KLU it fails there at a singular noise node of the latch.
 .nodeset v(vh)={0.75*vdd} v(vmid)={0.5*vdd} v(vl)={0.25*vdd}
++ v(pg)={vdd-0.78} v(rtop)={vdd/2} v(xref.nd)={vdd-0.28} v(xref.load)={vdd-0.77}
++ v(xref.ntb)=0.63 v(xref.tail)=0.69 v(xref.comp)={vdd/2} v(pcas)={vdd-1.12} v(ncas)=1.0
++ v(nbias)=0.67 v(pbias)={vdd-0.72}
+.option itl1=1000
 
 .csparam tend = {tstop}
 .csparam edge1 = {t1}
@@ -89,6 +99,9 @@ cw_set_h set_h 0 10f
 cw_rst_h rst_h 0 10f
 
 .control
+* Abort instead of falling back to a transient operating point
+optran 1 1 1 0 1n 0
+
 save v(tri) i(vmeas)
 tran 0.5n $&tend 0 2n
 wrdata ramp v(tri) i(vmeas)

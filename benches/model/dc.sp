@@ -1,4 +1,9 @@
 * Busro model, branch currents at every code
+
+* Solve with KLU, because the default solver takes several times as long once the
+* extracted blocks bring their coupling capacitors
+.option klu
+
 * The driver prepends the corner header, the cells and no parameters.
 
 * Supply and enable
@@ -38,13 +43,21 @@ vphnb phnb 0 {vdd}
 
 xcore VDD 0 en_h pg pcas ncas php phpb phn phnb tri dummy core
 
-* Start the operating point from the ladder's own division
-* Without it the operating point can fail at ff_cold (timestep too small at vh).
+* Start the operating point from the ladder's division and the running reference
+* Without it the operating point can fail at ff_cold (timestep too small at vh), and
+* with KLU it fails there at a singular noise node of the latch.
 .nodeset v(vh)={0.75*vdd} v(vmid)={0.5*vdd} v(vl)={0.25*vdd}
++ v(pg)={vdd-0.78} v(rtop)={vdd/2} v(xref.nd)={vdd-0.28} v(xref.load)={vdd-0.77}
++ v(xref.ntb)=0.63 v(xref.tail)=0.69 v(xref.comp)={vdd/2} v(pcas)={vdd-1.12} v(ncas)=1.0
++ v(nbias)=0.67 v(pbias)={vdd-0.72}
+.option itl1=1000
 
 .csparam vsupply={vdd}
 
 .control
+* Abort instead of falling back to a transient operating point
+optran 1 1 1 0 1n 0
+
 let zero = 0
 let tap = 0
 let gl = 0

@@ -1,4 +1,9 @@
 * Busro model, turning-point delays on a source ramp
+
+* Solve with KLU, because the default solver takes several times as long once the
+* extracted blocks bring their coupling capacitors
+.option klu
+
 * The driver sets the code bits, vl_tap, vh_tap and both slopes.
 
 * Supplies and enable
@@ -42,9 +47,14 @@ ccore clk_core 0 50f
 vtri src 0 pwl(0 {vstart} {t1} {vstart} {t2} {vtop} {t3} {vbottom})
 vmeas src tri 0
 
-* Start the operating point from the ladder's own division
-* Without it the operating point can fail at ff_cold (timestep too small at vh).
+* Start the operating point from the ladder's division and the running reference
+* Without it the operating point can fail at ff_cold (timestep too small at vh), and
+* with KLU it fails there at a singular noise node of the latch.
 .nodeset v(vh)={0.75*vdd} v(vmid)={0.5*vdd} v(vl)={0.25*vdd}
++ v(pg)={vdd-0.78} v(rtop)={vdd/2} v(xref.nd)={vdd-0.28} v(xref.load)={vdd-0.77}
++ v(xref.ntb)=0.63 v(xref.tail)=0.69 v(xref.comp)={vdd/2} v(pcas)={vdd-1.12} v(ncas)=1.0
++ v(nbias)=0.67 v(pbias)={vdd-0.72}
+.option itl1=1000
 
 .csparam tend = {tstop}
 
@@ -76,6 +86,9 @@ cw_phnb phnb 0 10f
 cw_clk_i clk_i 0 10f
 
 .control
+* Abort instead of falling back to a transient operating point
+optran 1 1 1 0 1n 0
+
 save v(tri) i(vmeas)
 tran 0.1n $&tend 0 0.5n
 wrdata turn v(tri) i(vmeas)

@@ -1,4 +1,9 @@
 * Busro model check, whole oscillator at one code
+
+* Solve with KLU, because the default solver takes about twice as long once the
+* extracted blocks bring their coupling capacitors
+.option klu
+
 * The driver sets the code bits and tstop, which holds at least three rising edges.
 .include $ROOT/circuits/busro.sp
 

@@ -93,15 +93,34 @@ done and fail and the best code so far. A part close to 1 % off can therefore re
 on one start and not on another, as its count rounds. The datasheet's trim procedure has
 the details.
 
-The drawn core is signed off on its own by `signoff run signoff/busro_core.toml`: zero
-DRC errors in the kit's KLayout deck, an LVS match of 50 devices and 12 ports in netgen,
-4220 um2 and 131 fF of wiring. Its branch bench, fed from the real reference and bias,
-gives a duty cycle of 50.04 to 50.09 % from the core's own branch currents over the four
-corners (row core_duty, 48 to 52 %).
+Seven blocks are drawn, each by its own gdstk script in layout/ on the primitives of
+layout/prims.py, and each is signed off alone in a configuration of its own
+(signoff/busro_BLOCK.toml) with one row on that block at the four corners. Every bench of
+signoff/busro.toml simulates them from their extraction (capacitance only); bias, latch,
+driver, level_up and level_down are still schematics with estimated wire loads. The
+figures come from `signoff run` of each configuration at the commit of the results above.
+
+| block | devices (LVS) | area, um2 | wiring, fF | DRC | LVS | own row | figure | limit |
+|---|---|---|---|---|---|---|---|---|
+| core | 50 | 4220 | 131 | clean | match | duty from its branch currents, % | 49.915 to 49.958 | 48 to 52 |
+| ladder | 8 | 21016 | 1409 | clean | match | (vh - vl)/VDD over 20 samples, % | 49.959 to 50.041 | 49.9 to 50.1 |
+| trim_res | 90 | 8439 | 338 | clean | match | temperature coefficient of R(24), ppm/K | -16.2 to 27.1 | -48 to 48 |
+| reference | 25 | 3261 | 143 | clean | match | V(rtop) - vmid over 20 samples, mV | -9.0 to 9.3 | -2 to 2, not met |
+| comp_h | 26 | 664 | 47 | clean | match | input offset over 20 samples, mV | -8.1 to 17.9 | -10 to 10, not met |
+| comp_l | 26 | 803 | 54 | clean | match | input offset over 20 samples, mV | -18.9 to 14.7 | -10 to 10, not met |
+| buffer | 22 | 2291 | 74 | clean | match | dummy - vmid over 20 samples, mV | -7.5 to 15.8 | -20 to 20 |
+
+The mismatch samples run at tt, and each row's nominal figure at all four corners. The
+ladder's wiring figure is mostly the poly body of its 32 rhigh strips, which Magic puts on
+floating nodes. The three rows that miss are listed in signoff/pending with their causes:
+the reference's load mirror and the comparators' pairs and loads need more area, which
+loads nodes where the loop's phase margin and tau are at stake.
 
 ![clk and tri at tt](doc/osc_tt.png)
 
 ![the drawn core](doc/core_layout.png)
+
+The other six layouts are plotted in doc/BLOCK_layout.png.
 
 The first plot is drawn by scripts/plot_osc.py from the osc bench at tt
 (`signoff sim signoff/busro.toml osc --corner tt --samples 0`), the second by
@@ -119,9 +138,11 @@ crossings in doc/crossings.rst and the CPU time of each bench in doc/cpu_times.r
 `make main` draws the core first and takes about 80 s on two cores (2.6 CPU-minutes). `make
 sim BENCH=trim CORNER=ss_hot` runs one bench at one corner, `make checks` runs the design
 checks that hold no row (charge copy over supply, rtop step after a code change, level
-shifter), `make layout` writes build/gds/core.gds from layout/core.py, `make crossings`
-runs the block benches at the corner crossings, and `make signoff` runs both sign-off
-configurations. `make plots` draws the datasheet plots of that run into doc (frequency
+shifter), `make layout` writes build/gds/BLOCK.gds from each script in layout/, `make
+branch-mismatch` runs the core's branch bench over 100 mismatch samples and fails if any
+operating point fell back to a transient one, `make crossings`
+runs the block benches at the corner crossings, and `make signoff` runs every sign-off
+configuration. `make plots` draws the datasheet plots of that run into doc (frequency
 against code, supply and temperature at the four corners, start-up and a top turning
 point at tt). The block benches of the comparators and the latch run with
 `signoff sim benches/checks/checks.toml comp --corner tt` (or latch). The results of
@@ -147,8 +168,8 @@ the docs:
     make wire-loads      # rewrite the estimated wire loads after a block changes
 
 Every schematic block carries an estimated wire load on each net, and every net between
-blocks an estimated route, by the rule of doc/wire_loads.rst. The drawn core carries none,
-because its extraction brings its own. tests/test_wire_loads.py fails when a block no
+blocks an estimated route, by the rule of doc/wire_loads.rst. The drawn blocks carry none,
+because their extractions bring their own. tests/test_wire_loads.py fails when a block no
 longer follows the rule.
 
 ## Tools
@@ -169,9 +190,18 @@ signed off.
   run stopped there under make's job flags (flow/run.sh now clears them). The
   bench-by-bench table of doc/cpu_times.rst is from that run, with single benches timed
   again after the change.
-- The temp bench's code search lands on code 3 at both slow corners (0.992 MHz at 27 C),
-  more than half a trim step from 1 MHz, because the trim copy's current ratio leaves out
-  the turning delays. Row drift is judged at that code (signoff/pending, temp_search).
+- The planted faults trim_bits_crossed and miller_cap_decimal change the schematics of
+  trim_res and reference. Both blocks are drawn now, so the benches simulate their
+  layouts and a slip in the schematic reaches no figure. Both faults therefore moved from
+  rows main and loop_pm of signoff/busro.toml to LVS of the blocks' own configurations,
+  which catches each of them.
+- The transient benches (osc, ramp, slowramp, trim, supply, temp, refstart, bufloop and
+  every run of the model bench) solve with KLU. The default solver took about twice as
+  long once the extracted blocks brought their coupling capacitors (osc at tt, 57 s
+  against 30 s of CPU, with the same figures to six digits), and several times as long in
+  the model's block runs. Where a deck starts at full supply, a nodeset on the reference
+  and bias lines lets KLU find the operating point (doc/failures.rst). jitter and loop
+  keep the default solver, jitter because KLU breaks .noise.
 - trtol=1 stays in the sign-off options, because without it the comparators' trips stop
   the transient benches, the osc bench at tt and every transient bench at ff_cold even
   with 20 pF of decoupling on VDD (signoff/pending, comparator_trips).
