@@ -226,3 +226,53 @@ left are the supply, temp and trim benches at ss_cold and ff_cold and the 28 run
 osc bench (the table above). In the model bench, now one simulation at a time, the
 whole-oscillator runs took 657 s over the four corners in the CI run of d11bc89 and the
 delay runs 246 s, going by their files' times.
+
+Drawn blocks and KLU
+--------------------
+
+With ladder, trim_res, reference, comp_h, comp_l and buffer drawn beside the core, every
+bench of signoff/busro.toml simulates seven extracted blocks. Their extractions bring
+coupling capacitors between many nets (trim_res alone 673, 407 of them below 0.1 fF),
+and the default sparse solver slows down on the denser matrix. Single runs of the osc
+deck at tt, taken from one sign-off run folder and run alone with ``ngspice -b``:
+
+===================================================== ========== ===========
+netlist                                               default    KLU
+===================================================== ========== ===========
+every block a schematic except the core               31.5 s     28.4 s
+core, ladder and trim_res extracted                   57.3 s     30.5 s
+the same, coupling under 0.1 fF lumped to VSS         35.4 s     28.2 s
+===================================================== ========== ===========
+
+The figures agreed to six digits in every case. The transient benches, the model
+bench's runs and bufloop now solve with KLU (doc/failures.rst has the operating point
+that needed a nodeset). With the default solver in its block runs, the model bench took
+295 s of CPU at tt and 861 s at ff_cold (four at once on the 8 cores), and with KLU 193
+to 212 s a corner. bufloop at tt took 37 s, and 22 s with KLU. jitter keeps the default
+solver and took 37 s at tt alone.
+
+A whole ``signoff run -j 8`` of every configuration on the working tree before commit
+8ffb6f8 (KLU in the transient decks and in the model's delay and capacitance runs without
+the nodeset, the model's DC runs and bufloop on the default solver, and the model at
+ff_cold stopped by the failed operating point) took 5841 s of user and 49 s of system
+time in 16 min 40 s on the 8 cores, eight simulations at a time. Runs alone on a core
+took a third to half of what the same runs took there (bufloop at tt 37 s against 117 s a
+corner), so that figure says little about the two-core CI below.
+
+The six new configurations cost little: DRC, LVS and extraction take seconds for each
+block, and each row runs one operating point or one short DC sweep, nominal at the four
+corners and over 20 mismatch samples at tt (0.8 to 1.5 s a run). The planted faults of
+trim_res and reference moved from rows of signoff/busro.toml to LVS of the blocks' own
+configurations, so the crossed-trim fault no longer reruns the ramp bench at four corners.
+The bufloop transient stops at 3 us instead of 5 us and reads its edge excursion over one
+phase period from 2 us.
+
+The whole CI of commit 8ffb6f8 on a clean clone limited to two cores (``taskset -c 0,1
+/usr/bin/time -v bash .ci/run``, CI=true, an empty HOME, nothing else running on the
+machine) passed in 42 min 21 s with 4938 s of user and 49 s of system time, 83.1
+CPU-minutes, within the budget of 100. It ran eight configurations instead of two. The
+spec check of signoff/busro.toml took 2358 s of wall time and its one fault 21 s, against
+2472 s and 343 s in the CI run of b97b09c. The seven block configurations took 8 to 30 s
+of spec check each, and their DRC, LVS and extraction a few seconds more. No run.log of
+the CI run holds "timestep too small", and none falls back to a transient operating
+point.

@@ -208,10 +208,13 @@ covers each now. Their figures are from the runs that the entries name.
        turns the transient fallback off with ``optran 1 1 1 0 1n 0``, so that a point that
        does not solve aborts the run and fails its row; the block benches with mismatch rows
        do the same
-     - ``make branch-mismatch`` (100 samples at tt, extracted core): every sample solved with
-       no failed gmin stepping and no transient operating point, duty 49.157 to 50.759 %
-       (sigma 0.362 %); with the nodeset alone 3 of 100 samples failed their operating point,
-       and were reported as failed runs, not figures
+     - ``make branch-mismatch`` at commit 8ffb6f8 (100 samples at tt, extracted core): every
+       sample solved with no failed gmin stepping and no transient operating point, duty
+       49.156 to 50.760 % (sigma 0.362 %); with the nodeset alone, on the schematics of
+       the first drawn ladder, 3 of 100 samples failed their operating point and were
+       reported as failed runs, not figures. The offset benches of reference, comp_h,
+       comp_l and buffer and the model's block runs carry such a nodeset and abort too, and
+       no run of the CI of 8ffb6f8 fell back
    * - E2
      - CI took 115 CPU-minutes
      - medium
@@ -220,11 +223,14 @@ covers each now. Their figures are from the runs that the entries name.
        step limit instead of 5 ns, the model bench runs one simulation at a time and the
        flow one thread, so that nothing runs beyond the cores
      - the CI runs of b97b09c and d11bc89 on clean clones limited to two cores: 89.6 and
-       99.5 CPU-minutes for the same work (doc/cpu_times.rst)
+       99.5 CPU-minutes for the same work; with the six more drawn blocks, their six
+       configurations and KLU in the transient and model decks, the CI run of 8ffb6f8
+       took 83.1 CPU-minutes (doc/cpu_times.rst)
    * - E5
      - CI failed on a machine of two cores
      - high
      - .ci/run signs off each configuration with one job for each core, one configuration
        after the other, and then runs the tests
      - the CI runs of b97b09c and d11bc89 on clean clones limited to two cores: green in
-       47 min 36 s and 52 min 17 s, SIGNOFF PASS for both configurations, 87 tests passed
+       47 min 36 s and 52 min 17 s, SIGNOFF PASS for both configurations, 87 tests passed;
+       the CI run of 8ffb6f8 with eight configurations: green in 42 min 21 s

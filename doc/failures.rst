@@ -264,7 +264,7 @@ Branch currents from a transient operating point
   iterations a step, and ``optran 1 1 1 0 1n 0`` in the .control section, so that a point
   that does not solve aborts the run instead of giving a figure. With the nodeset alone,
   3 of 100 samples failed and were reported as failed runs. With all three, every sample
-  solved (``make branch-mismatch``).
+  solved (``make branch-mismatch`` at commit 8ffb6f8, duty 49.156 to 50.760 %).
 
 Ladder span under mismatch
   The first drawn ladder, four rhigh segments of w=1u l=169u interleaved ABCDDCBA, gave a

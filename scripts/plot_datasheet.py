@@ -35,7 +35,7 @@ AFTER_ENABLE = 4.5e-6
 SIZE = (6, 3.5)
 DPI = 100
 SCRIPT = "scripts/plot_datasheet.py"
-SOURCE = "transistors, extracted core"
+SOURCE = "transistors, drawn blocks extracted"
 
 
 def fail(message):
@@ -283,7 +283,7 @@ def plot_code(models, path, spec):
     axis.set_xlabel("trim code")
     axis.set_ylabel("frequency (MHz)")
     axis.set_title(f"Frequency against trim code at {', '.join(models)}\n"
-                   "model (lines), transistors with extracted core (markers)", fontsize=9)
+                   "model (lines), transistors with drawn blocks extracted (markers)", fontsize=9)
     axis.legend(loc="upper right", fontsize=7, frameon=False)
     save(figure, axis, path, spec)
 

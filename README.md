@@ -20,57 +20,61 @@ still while the steering switches change over.
 ## Results
 
 The figures below come from the whole sign-off run in `.ci/run` on a clean clone of
-commit b97b09c, limited to two cores: SIGNOFF PASS for signoff/busro.toml (25 of 25 rows
-met, all three planted faults caught) and for signoff/busro_core.toml. The core is
-simulated from its drawn layout, extracted with capacitance only, in every bench that
-holds it, and the other blocks from their schematics with estimated wire loads. Corners are
-those of signoff/busro.limits.toml: ss_hot and ss_cold at 2.7 V with wcs passives, ff_cold
-at 3.6 V with bcs passives. The user guide, with the trim procedure and the plots, is
+commit 8ffb6f8, limited to two cores: SIGNOFF PASS for signoff/busro.toml (25 of 25 rows
+met, its planted fault caught), SIGNOFF PASS for the configurations of core, ladder,
+trim_res and buffer, and SIGNOFF OPEN for reference, comp_h and comp_l, whose offset rows
+stand in signoff/pending. Every transistor figure marked extracted simulates the seven
+drawn blocks (core, ladder, trim_res, reference, comp_h, comp_l and buffer) from their
+layouts, extracted with capacitance only, and bias, latch, driver, level_up and
+level_down from their schematics with estimated wire loads. Corners are those of
+signoff/busro.limits.toml: ss_hot and ss_cold at 2.7 V with wcs passives, ff_cold at
+3.6 V with bcs passives. The user guide, with the trim procedure and the plots, is
 [doc/datasheet.md](doc/datasheet.md).
 
 | figure (bench) | limit | source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| f after a supply ramp, code 24, MHz (ramp) | 0.75 to 1.25 | extracted core | 0.958 | 0.777 | 0.783 | 1.194 |
-| f after a slow supply ramp, code 24, MHz (slowramp) | 0.75 to 1.25 | extracted core | 0.958 | 0.777 | 0.783 | 1.194 |
-| clk swing into 1 pF, % of VDD (ramp) | at least 90 | extracted core | 100.5 | 100.5 | 100.6 | 100.4 |
-| f after calibration, MHz (model) | 0.99 to 1.01 | model | 0.9988 | 1.0013 | 1.0034 | 1.0007 |
-| calibrated code (model) |  | model | 20 | 2 | 2 | 43 |
+| f after a supply ramp, code 24, MHz (ramp) | 0.75 to 1.25 | extracted | 0.960 | 0.780 | 0.785 | 1.197 |
+| f after a slow supply ramp, code 24, MHz (slowramp) | 0.75 to 1.25 | extracted | 0.960 | 0.780 | 0.785 | 1.197 |
+| clk swing into 1 pF, % of VDD (ramp) | at least 90 | extracted | 100.5 | 100.5 | 100.6 | 100.4 |
+| f after calibration, MHz (model) | 0.99 to 1.01 | model | 1.0013 | 1.0049 | 0.9943 | 1.0026 |
+| calibrated code (model) |  | model | 20 | 2 | 3 | 43 |
 | calibration fail flag (model) |  | model | 0 | 0 | 0 | 0 |
-| f at the calibrated code, MHz (model) | 0.99 to 1.01 | extracted core | 0.9985 | 1.0004 | 1.0029 | 1.0006 |
-| model period error, codes 0, 32, 63, % (model) | at most 1 | model, extracted core | 0.048 | 0.083 | 0.059 | 0.062 |
-| trim range above f(24), code 0, % (trim) | at least 25 | extracted core | 32.2 | 32.1 | 31.4 | 32.5 |
-| trim range below f(24), code 63, % (trim) | at least 25 | extracted core | 28.3 | 28.2 | 27.9 | 28.4 |
-| f(0), design check, MHz (trim) | above 1.02 | extracted core | 1.267 | 1.027 | 1.029 | 1.583 |
-| f change from 2.7 to 3.6 V, code 24, % (supply) | at most 1.5 | extracted core | 1.27 | 1.30 | 1.18 | 1.30 |
-| code trimmed at 27 C (temp) |  | extracted core | 20 | 3 | 3 | 42 |
-| f at that code, 27 C, MHz (temp) |  | extracted core | 0.998 | 0.992 | 0.992 | 1.005 |
-| drift from -40 to 105 C at that code, % (temp) | at most 3 | extracted core | 0.75 | 0.44 | 0.44 | 1.03 |
-| duty cycle, code 24, % (osc) | 48 to 52 | extracted core | 50.03 | 50.04 | 50.02 | 50.02 |
-| first full period after enable, us (osc) | at most 10 | extracted core | 1.72 | 2.27 | 2.14 | 1.33 |
-| supply current at the corner, uA (osc) |  | extracted core | 66.2 | 46.8 | 44.8 | 86.2 |
-| supply current at 3.3 V, 27 C, uA (osc) | at most 125, stretch 80 | extracted core | 66.2 | 57.6 | 57.6 | 78.0 |
-| supply current with en low, uA (osc) | below 1 | extracted core | 0.36 | 0.19 | 0.32 | 0.59 |
-| turnover spike on tri, mV (osc) | stretch 5 | extracted core | 3.69 | 2.81 | 2.68 | 4.25 |
-| OTA loop phase margin, codes 0 and 63, deg (loop) | at least 55 | extracted core | 77.2 | 78.9 | 79.6 | 75.5 |
-| buffer loop phase margin, deg (bufloop) | at least 55 | extracted core | 67.8 | 69.3 | 66.0 | 67.1 |
-| rtop error after ramps and enable, % (refstart) | at most 2 | extracted core | 0.030 | 0.048 | 0.017 | 0.022 |
+| f at the calibrated code, MHz (model) | 0.99 to 1.01 | extracted | 1.0013 | 1.0042 | 0.9924 | 1.0027 |
+| model period error, codes 0, 32, 63, % (model) | at most 1 | model, extracted | 0.062 | 0.075 | 0.224 | 0.072 |
+| trim range above f(24), code 0, % (trim) | at least 25 | extracted | 32.3 | 32.2 | 31.4 | 32.6 |
+| trim range below f(24), code 63, % (trim) | at least 25 | extracted | 28.4 | 28.3 | 27.9 | 28.5 |
+| f(0), design check, MHz (trim) | above 1.02 | extracted | 1.271 | 1.031 | 1.032 | 1.588 |
+| f change from 2.7 to 3.6 V, code 24, % (supply) | at most 1.5 | extracted | 1.15 | 1.19 | 1.06 | 1.15 |
+| code trimmed at 27 C (temp) |  | extracted | 20 | 3 | 3 | 43 |
+| f at that code, 27 C, MHz (temp) |  | extracted | 1.001 | 0.996 | 0.996 | 0.999 |
+| drift from -40 to 105 C at that code, % (temp) | at most 3 | extracted | 0.73 | 0.40 | 0.40 | 1.01 |
+| duty cycle, code 24, % (osc) | 48 to 52 | extracted | 50.07 | 50.04 | 50.09 | 50.09 |
+| first full period after enable, us (osc) | at most 10 | extracted | 1.72 | 2.27 | 2.10 | 1.32 |
+| supply current at the corner, uA (osc) |  | extracted | 66.8 | 46.9 | 45.0 | 87.6 |
+| supply current at 3.3 V, 27 C, uA (osc) | at most 125, stretch 80 | extracted | 66.8 | 58.0 | 58.0 | 78.8 |
+| supply current with en low, read before the taps settle, uA (osc) |  | extracted | 0.85 | 0.59 | 0.84 | 0.95 |
+| turnover spike on tri, mV (osc) | stretch 5 | extracted | 3.47 | 2.75 | 2.59 | 4.00 |
+| OTA loop phase margin, codes 0 and 63, deg (loop) | at least 55 | extracted | 76.8 | 78.6 | 79.1 | 74.8 |
+| buffer loop phase margin, deg (bufloop) | at least 55 | extracted | 70.4 | 71.7 | 67.7 | 69.4 |
+| rtop error after ramps and enable, % (refstart) | at most 2 | extracted | 0.031 | 0.050 | 0.018 | 0.023 |
 | level_up trip over 20 mismatch samples, highest, V (levelup) | at most 0.98 | schematic | 0.842 | 0.816 | 0.930 | 0.845 |
 | level_up trip over 20 mismatch samples, lowest, V (levelup) | at least 0.6 | schematic | 0.801 | 0.727 | 0.846 | 0.824 |
-| period jitter, estimate from .noise, ps (jitter) | stretch, no limit | schematic | 284 | 425 | 377 | 205 |
+| period jitter, estimate from .noise, ps (jitter) | stretch, no limit | extracted | 288 | 433 | 382 | 207 |
 
-Over the 20 fixed-seed mismatch samples at tt the duty cycle stays between 49.26 and
-50.96 %. Rows core_trip (level_up, 20 samples at every corner) and slow_start (slowramp
-bench) are the project's own. The estimated wire loads raised the turning delays, so the
-supply change is now 1.18 to 1.30 % against 0.98 to 1.06 % before, and both slow corners
-calibrate to code 2 instead of 4.
+Over the 20 fixed-seed mismatch samples at tt the duty cycle stays between 49.47 and
+50.58 %. Rows core_trip (level_up, 20 samples at every corner) and slow_start (slowramp
+bench) are the project's own. The extracted blocks are lighter than their estimated wire
+loads were: td_h + td_l at code 24 in the model's corner tables fell from 20.0 to 18.1 ns
+at tt and from 30.7 to 28.0 ns at ss_hot, and the supply change from 1.18 to 1.30 % to
+1.06 to 1.19 % over the corners. The model's period error at ss_cold rose from 0.06 to
+0.22 %, and the calibrated frequency there is 0.9924 MHz on the transistors.
 
 `.ci/run` signs off each configuration with one sign-off job for each core, one after the
-other, and then runs the tests. On a clean clone of b97b09c limited to two cores
-(`taskset -c 0,1`, an empty HOME) it passed in 47 min 36 s of wall time, within CI's 120
-minutes, with 5335 s of user and 39 s of system time (89.6 CPU-minutes). The same run on
-d11bc89, which changes only docs and a plot script, passed in 52 min 17 s with 5930 s and
-38 s (99.5 CPU-minutes) and the same figures. Both are within the budget of 100, but the
-spread between them leaves no room for another configuration (doc/cpu_times.rst).
+other, and then runs the tests. On a clean clone of 8ffb6f8 limited to two cores
+(`taskset -c 0,1`, an empty HOME) it passed in 42 min 21 s of wall time, within CI's 120
+minutes, with 4938 s of user and 49 s of system time (83.1 CPU-minutes, against the
+budget of 100). The spec check of signoff/busro.toml took 2358 s and its fault 21 s; the
+seven block configurations took 8 to 30 s of spec check each (doc/cpu_times.rst).
 
 The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
 27 C, and the temp bench gives the same figures at both slow corners because it sets the
@@ -135,7 +139,7 @@ crossings in doc/crossings.rst and the CPU time of each bench in doc/cpu_times.r
     make main     # the whole oscillator at typical: prints its figures, plots clk and tri
     make test     # pytest on the measurement scripts
 
-`make main` draws the core first and takes about 80 s on two cores (2.6 CPU-minutes). `make
+`make main` draws the blocks first. `make
 sim BENCH=trim CORNER=ss_hot` runs one bench at one corner, `make checks` runs the design
 checks that hold no row (charge copy over supply, rtop step after a code change, level
 shifter), `make layout` writes build/gds/BLOCK.gds from each script in layout/, `make
@@ -202,8 +206,21 @@ signed off.
   the model's block runs. Where a deck starts at full supply, a nodeset on the reference
   and bias lines lets KLU find the operating point (doc/failures.rst). jitter and loop
   keep the default solver, jitter because KLU breaks .noise.
+- The osc bench reads the supply current with en low from 2.5 to 2.95 us, just before
+  enable. The wider ladder's body capacitance is still charging through the disabled
+  ladder then, so the figure rose to 0.59 to 0.95 uA over the corners (1.09 uA at ss_hot
+  held at 3.3 V and 27 C). A scratch copy of the deck at tt with en held low read 0.85,
+  0.37 and 0.34 uA at 2.5, 5.5 and 7.5 us. The figure holds no row, and the bench's window
+  is not moved yet.
+- The block rows' mismatch samples run at tt only, as the osc bench's duty row does, and
+  each row's nominal figure at all four corners. The ladder's samples were also run at
+  the other three corners once (49.950 to 50.047 %).
 - trtol=1 stays in the sign-off options, because without it the comparators' trips stop
   the transient benches, the osc bench at tt and every transient bench at ff_cold even
   with 20 pF of decoupling on VDD (signoff/pending, comparator_trips).
-- The corner crossings of doc/crossings.rst were not run again after the wire loads and
-  the stronger level_up, except the ramp bench at the new crossing ff_hot_2v7_bcs.
+- The corner crossings of doc/crossings.rst were not run again after the wire loads, the
+  stronger level_up and the six newly drawn blocks, except the ramp bench at the new
+  crossing ff_hot_2v7_bcs before the blocks were drawn.
+- The comparators' tau and the offsets of the reference and both comparators miss their
+  budgets (signoff/pending). Their pairs and loads must grow, which loads the nodes that
+  set tau and the reference loop's phase margin, so no resize went in.

@@ -16,17 +16,19 @@ mirrors' drains never open and the triangle turns with a step of a few millivolt
 ## Block diagram
 
 ```
-             +-- ladder ---------------- vh, vmid, vl
- VDD --------+-- reference -- trim_res   R(code), code from trim[5:0] via level_up
+             +-- ladder* --------------- vh, vmid, vl
+ VDD --------+-- reference* -- trim_res*  R(code), code from trim[5:0] via level_up
              +-- bias ------------------ cascode and tail biases
-             +-- core (drawn) ---------- tri (1.89 pF), dummy
-             |     buffer -------------- dummy held at vmid
-             +-- comp_h (tri > vh) --+
-             +-- comp_l (tri < vl) --+-- latch -- driver ------ clk (VDD level)
+             +-- core* ----------------- tri (1.89 pF), dummy
+             |     buffer* ------------- dummy held at vmid
+             +-- comp_h* (tri > vh) -+
+             +-- comp_l* (tri < vl) -+-- latch -- driver ------ clk (VDD level)
                                                  level_down -- clk_core (VDD_CORE level)
 
  clk_core, clk_ref --> busro_cal --> trim[5:0], done, fail
 ```
+
+Blocks marked * are drawn (see Layout below).
 
 ## Pins
 
@@ -62,43 +64,46 @@ The calibration logic, busro_cal, in the core domain:
 Minimum, typical and maximum are taken over the four corners of the sign-off: tt (3.3 V,
 27 C), ss_hot (ss, wcs passives, 2.7 V, 105 C), ss_cold (ss, wcs, 2.7 V, -40 C) and
 ff_cold (ff, bcs, 3.6 V, -40 C). Typical is tt. Every figure comes from the whole
-sign-off run in `.ci/run` on a clean clone of commit b97b09c (SIGNOFF PASS), from the
-bench named in the last column, except the calibration time and the two trim steps, which
-are from the run of commit 899a5d1 before the wire loads, and the supply change at codes 0
-and 63, which is from `make supply-codes` at b97b09c. The source column says whether a figure comes from the
-real-number model, from the transistors with the core extracted from its layout, from
-the schematic alone, or from the routed calibration logic.
+sign-off run in `.ci/run` on a clean clone of commit 8ffb6f8 (SIGNOFF PASS for
+signoff/busro.toml), from the bench named in the last column, except the calibration time
+and the two trim steps, which are from the run of commit 899a5d1 before the wire loads,
+and the supply change at codes 0 and 63, which is from `make supply-codes` at b97b09c,
+with only the core drawn and the other blocks on estimated wire loads. The source column
+says whether a figure comes from the real-number model, from the transistors with the
+seven drawn blocks extracted from their layouts (extracted), from the schematic alone, or
+from the routed calibration logic. With en low and the taps settled, a longer run at tt
+reads 0.34 uA.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Frequency after calibration | | 0.9988 | 0.9988 | 1.0034 | MHz | model | model |
-| Frequency at the calibrated code | | 0.9985 | 0.9985 | 1.0029 | MHz | extracted core | model |
+| Frequency after calibration | | 0.9943 | 1.0013 | 1.0049 | MHz | model | model |
+| Frequency at the calibrated code | | 0.9924 | 1.0013 | 1.0042 | MHz | extracted | model |
 | Calibrated code | | 2 | 20 | 43 | | model | model |
 | Calibration time | reset release to done | 4.67 | 4.67 | 4.70 | ms | model | model |
-| Model period error | codes 0, 32 and 63, worst | 0.048 | 0.048 | 0.083 | % | model against extracted core | model |
-| Model period error | calibrated code | 0.012 | 0.026 | 0.083 | % | model against extracted core | model |
-| Untrimmed frequency | code 24 | 0.777 | 0.958 | 1.194 | MHz | extracted core | ramp, trim |
-| Frequency at code 0 | | 1.027 | 1.267 | 1.583 | MHz | extracted core | trim |
-| Frequency at code 63 | | 0.558 | 0.687 | 0.855 | MHz | extracted core | trim |
-| Trim range above code 24 | code 0 | 31.4 | 32.2 | 32.5 | % | extracted core | trim |
-| Trim range below code 24 | code 63 | 27.9 | 28.3 | 28.4 | % | extracted core | trim |
+| Model period error | codes 0, 32 and 63, worst | 0.062 | 0.062 | 0.224 | % | model against extracted | model |
+| Model period error | calibrated code | 0.005 | 0.005 | 0.189 | % | model against extracted | model |
+| Untrimmed frequency | code 24 | 0.780 | 0.960 | 1.197 | MHz | extracted | ramp, trim |
+| Frequency at code 0 | | 1.031 | 1.271 | 1.588 | MHz | extracted | trim |
+| Frequency at code 63 | | 0.559 | 0.688 | 0.856 | MHz | extracted | trim |
+| Trim range above code 24 | code 0 | 31.4 | 32.3 | 32.6 | % | extracted | trim |
+| Trim range below code 24 | code 63 | 27.9 | 28.4 | 28.5 | % | extracted | trim |
 | Trim step | code 0 to 1 | 1.30 | 1.33 | 1.35 | % | model | model |
 | Trim step | code 62 to 63 | 0.71 | 0.72 | 0.73 | % | model | model |
-| Frequency change with VDD | 2.7 to 3.6 V, code 24 | 1.18 | 1.27 | 1.30 | % | extracted core | supply |
-| Frequency change with VDD | 2.7 to 3.6 V, code 0 | 1.28 | 1.41 | 1.46 | % | extracted core | supply-codes |
-| Frequency change with VDD | 2.7 to 3.6 V, code 63 | 1.08 | 1.14 | 1.19 | % | extracted core | supply-codes |
-| Frequency drift | -40 to 105 C against 27 C, at the code trimmed at 27 C | 0.44 | 0.75 | 1.03 | % | extracted core | temp |
-| Duty cycle | code 24 | 50.02 | 50.03 | 50.04 | % | extracted core | osc |
+| Frequency change with VDD | 2.7 to 3.6 V, code 24 | 1.06 | 1.15 | 1.19 | % | extracted | supply |
+| Frequency change with VDD | 2.7 to 3.6 V, code 0 | 1.28 | 1.41 | 1.46 | % | extracted core, estimated loads | supply-codes |
+| Frequency change with VDD | 2.7 to 3.6 V, code 63 | 1.08 | 1.14 | 1.19 | % | extracted core, estimated loads | supply-codes |
+| Frequency drift | -40 to 105 C against 27 C, at the code trimmed at 27 C | 0.40 | 0.73 | 1.01 | % | extracted | temp |
+| Duty cycle | code 24 | 50.04 | 50.07 | 50.09 | % | extracted | osc |
 | level_up trip | core supply at which a high input first passes, 20 mismatch samples | 0.727 | | 0.930 | V | schematic | levelup |
-| Duty cycle | 20 mismatch samples at tt | 49.26 | | 50.96 | % | extracted core | osc |
-| First full period after enable | | 1.33 | 1.72 | 2.27 | us | extracted core | osc |
-| Clock swing into 1 pF | share of VDD | 100.4 | 100.5 | 100.6 | % | extracted core | ramp |
-| Supply current, running | at the corner | 44.8 | 66.2 | 86.2 | uA | extracted core | osc |
-| Supply current, running | 3.3 V and 27 C | 57.6 | 66.2 | 78.0 | uA | extracted core | osc |
-| Supply current, en low | | 0.19 | 0.36 | 0.59 | uA | extracted core | osc |
-| Turnover step on tri | | 2.68 | 3.69 | 4.25 | mV | extracted core | osc |
-| Reference loop phase margin | codes 0 and 63 | 75.5 | 77.2 | 79.6 | deg | extracted core | loop |
-| Period jitter, rms | estimate from .noise | 205 | 284 | 425 | ps | schematic | jitter |
+| Duty cycle | 20 mismatch samples at tt | 49.47 | | 50.58 | % | extracted | osc |
+| First full period after enable | | 1.32 | 1.72 | 2.27 | us | extracted | osc |
+| Clock swing into 1 pF | share of VDD | 100.4 | 100.5 | 100.6 | % | extracted | ramp |
+| Supply current, running | at the corner | 45.0 | 66.8 | 87.6 | uA | extracted | osc |
+| Supply current, running | 3.3 V and 27 C | 58.0 | 66.8 | 78.8 | uA | extracted | osc |
+| Supply current, en low | read 2.5 us after the supply ramp, while the taps still charge | 0.59 | 0.85 | 0.95 | uA | extracted | osc |
+| Turnover step on tri | | 2.59 | 3.47 | 4.00 | mV | extracted | osc |
+| Reference loop phase margin | codes 0 and 63 | 74.8 | 76.8 | 79.1 | deg | extracted | loop |
+| Period jitter, rms | estimate from .noise | 207 | 288 | 433 | ps | extracted | jitter |
 | busro_cal setup slack | slow and fast Liberty, 5 % derate, 400 ns clock | 39.53 | | | ns | routed netlist | flow |
 | busro_cal hold slack | same | 0.114 | | | ns | routed netlist | flow |
 | busro_cal size | standard cells without fill and taps | | 1444 | | | routed layout | flow |
@@ -110,7 +115,7 @@ has no periodic noise analysis and its devices are silent in a transient.
 
 ## Trim procedure
 
-Busro starts at the reset code 24, where it runs between 0.79 and 1.21 MHz over the corners.
+Busro starts at the reset code 24, where it runs between 0.78 and 1.20 MHz over the corners.
 busro_cal then trims it to 1 MHz against clk_ref:
 
 1. rst_n low sets trim to 24 and clears done and fail at once, even with clk_core stopped.
@@ -150,8 +155,8 @@ power-up, hold load high with the stored code on trim_in before rst_n rises (or 
 start edge). The run then loads trim_in, and done rises within about eight clk_core cycles
 with no window counted, so the clock is trimmed about 4.7 ms sooner. A stored code holds
 only at the temperature and supply where it was found. The drift over -40 to 105 C at a
-fixed code is at most 1.03 %, and over 2.7 to 3.6 V at most 1.30 % at code 24 and 1.46 % at
-code 0.
+fixed code is at most 1.01 %, and over 2.7 to 3.6 V at most 1.19 % at code 24 (1.46 % at
+code 0 in the run before the six blocks were drawn).
 
 If fail rises, trim is either the nearest code that was found or the untrimmed code 24.
 Check that clk_ref is running and that en stays high during the run, then pulse start to
@@ -160,7 +165,8 @@ calibrate again, or load a code stored from an earlier run.
 ## Start-up and enable
 
 With en low, the ladder, reference, bias, comparators and buffer carry no current, tri is
-held at VSS, clk is low, and the supply current is below 0.6 uA. When en rises, the ladder
+held at VSS, clk is low, and the supply current settles to about 0.34 uA at tt once the
+ladder's taps have charged (0.85 uA 2.5 us after the supply ramp). When en rises, the ladder
 taps settle, the reference's start-up leg turns the OTA on, and the first ramp runs from
 0 V to VH, so the first full period ends within 2.5 us of the enable edge. A supply ramp
 with en already high behaves the same once VDD_CORE is valid, because the level shifters
@@ -181,18 +187,49 @@ the reference settles within a period, so clk shows no runt pulse.
 
 ![turning point at tt](turning_tt.png)
 
-## Layout of the core
+## Layout
 
-The core (PMOS and NMOS mirrors, cascodes, both steering pairs and the integrator) is drawn
-by layout/core.py in 4220 um2. The PMOS copies and the NMOS mirror rows are
-common-centroid with dummies, the steering pairs sit symmetric about their shared sources,
-and tri and dummy are routed as mirror images (15 fF and 7 fF of wiring). It passes the
-kit's KLayout DRC with no error and netgen LVS, and every transistor bench above simulates
-it from its extraction.
+Seven blocks are drawn by short gdstk scripts in layout/ and extracted with capacitance
+only for every transistor bench: the core, and the blocks that set the frequency and its
+offsets (ladder, trim_res, reference, comp_h, comp_l and buffer). bias, latch, driver,
+level_up and level_down are still simulated from their schematics with estimated wire
+loads. Each drawn block passes the kit's KLayout DRC with no error and an LVS match in
+netgen, and is signed off alone against one row of its own.
+
+| Block | Matching | Devices | Area (um2) | Wiring (fF) | Own row | Figure | Limit |
+|---|---|---|---|---|---|---|---|
+| core | PMOS copies and NMOS mirror common-centroid with dummies, steering pairs symmetric about tri and dummy | 50 | 4220 | 131 | duty from its branch currents (%) | 49.915 to 49.958 | 48 to 52 |
+| ladder | four rhigh segments of w=4u in 32 strips, ABCDDCBA four times, a dummy strip at each end | 8 | 21016 | 1409 | (vh - vl)/VDD, 20 samples (%) | 49.959 to 50.041 | 49.9 to 50.1 |
+| trim_res | binary rppd segments from one unit strip with end dummies, switches in one row | 90 | 8439 | 338 | temperature coefficient of R(24) (ppm/K) | -16.2 to 27.1 | -48 to 48 |
+| reference | OTA pair BAAB with dummies, load mirror ABBA, MP0 and cascode units in one row | 25 | 3261 | 143 | V(rtop) - vmid, 20 samples (mV) | -9.0 to 9.3 | -2 to 2, not met |
+| comp_h | input pair AABBBBAA with tied end dummies, loads mirrored about the pair's axis | 26 | 664 | 47 | input offset, 20 samples (mV) | -8.1 to 17.9 | -10 to 10, not met |
+| comp_l | as comp_h, PMOS input | 26 | 803 | 54 | input offset, 20 samples (mV) | -18.9 to 14.7 | -10 to 10, not met |
+| buffer | input pair BAAB with dummies, load mirror side by side | 22 | 2291 | 74 | dummy - vmid, worst of three loads, 20 samples (mV) | -7.5 to 15.8 | -20 to 20 |
+
+The mismatch samples are taken at tt and each row's nominal figure at all four corners.
+The ladder's wiring figure is mostly the poly body of its strips, which the extraction
+puts on floating nodes. Its wide resistors hold the span to 0.022 % of sigma, and their
+body capacitance, about 1.2 pF along the ladder, slows the taps: vmid settles within
+0.1 % about 1.95 us after enable. The reference's and the comparators' offsets miss their
+rows, because their loads and pairs are too small for the kit's mismatch. An offset of
+either kind moves the frequency, which calibration trims out, but the untrimmed window
+and the trim range are judged at the nominal corners only.
 
 ![the drawn core](core_layout.png)
 
+![ladder](ladder_layout.png)
+
+![trim_res](trim_res_layout.png)
+
+![reference](reference_layout.png)
+
+![comp_h](comp_h_layout.png)
+
+![comp_l](comp_l_layout.png)
+
+![buffer](buffer_layout.png)
+
 The plots on this page are made by scripts/plot_datasheet.py (`make plots`) from the run
-folders of the CI run of commit b97b09c, the temperature plot from the seven temperatures
-of `make temp-curve` at the same commit, and the layout plot by scripts/plot_layout.py
+folders of the CI run of commit 8ffb6f8, the temperature plot from the seven temperatures
+of `make temp-curve` at the same commit, and the layout plots by scripts/plot_layout.py
 (`make layout-plot`).
