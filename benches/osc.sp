@@ -12,10 +12,11 @@ rsup vsup VDD 1
 vcore vcore 0 pwl(0 0 0.2u {vdd_core})
 rcore vcore VDD_CORE 10
 
-* Enable at 3 us through 1 kOhm, 2 ns edge
-* The ladder's tap filters charge to VDD through the disabled ladder for about
-* 2 us after the supply ramp, so the off current is read just before enable.
-ven enx 0 pwl(0 0 3u 0 3.002u {vdd_core})
+* Enable at 6 us through 1 kOhm, 2 ns edge
+* The ladder's taps and its resistors' body capacitance charge to VDD through the
+* disabled ladder for several microseconds after the supply ramp, so the off current
+* is read just before enable.
+ven enx 0 pwl(0 0 6u 0 6.002u {vdd_core})
 ren enx en 1k
 
 * Reset code 24 (011000b)
@@ -37,26 +38,26 @@ xdut VDD VDD_CORE 0 en trim5 trim4 trim3 trim2 trim1 trim0 clk clk_core busro
 
 .control
 save v(clk) v(xdut.tri) v(xdut.dummy) i(vsup) v(xdut.xcore.pcm) v(xdut.xcore.ncm) v(VDD)
-tran 1n 7.5u 0 20n
+tran 1n 10.5u 0 20n
 let half = vsupply/2
 
 * Supply current while disabled
-meas tran q_off integ i(vsup) from=2.5u to=2.95u
+meas tran q_off integ i(vsup) from=5.5u to=5.95u
 let idd_off_ua = -q_off/0.45u*1e6
 echo "idd_off_ua = $&idd_off_ua"
 
 * First full period after enable
-meas tran t_r2 when v(clk)=$&half rise=2 from=3u
-let t_first_us = (t_r2 - 3u)*1e6
+meas tran t_r2 when v(clk)=$&half rise=2 from=6u
+let t_first_us = (t_r2 - 6u)*1e6
 echo "t_first_us = $&t_first_us"
 
 * Period and duty over one cycle
 * The cycle after the first one is already settled to 0.01 ns. Rise 3 comes by
-* about 7.0 us at 0.75 MHz, the lowest frequency the rows allow. The run goes on to
-* 7.5 us, a third of a period beyond it, so that the spike measurement finds the
+* about 10.0 us at 0.75 MHz, the lowest frequency the rows allow. The run goes on to
+* 10.5 us, a third of a period beyond it, so that the spike measurement finds the
 * turning point after it and three settled ones in all.
-meas tran t_a when v(clk)=$&half rise=2 from=3u
-meas tran t_b when v(clk)=$&half rise=3 from=3u
+meas tran t_a when v(clk)=$&half rise=2 from=6u
+meas tran t_b when v(clk)=$&half rise=3 from=6u
 meas tran t_fa when v(clk)=$&half fall=1 from=t_a
 let f_mhz = 1/(t_b - t_a)*1e-6
 echo "f_mhz = $&f_mhz"
