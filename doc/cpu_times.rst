@@ -276,3 +276,11 @@ spec check of signoff/busro.toml took 2358 s of wall time and its one fault 21 s
 of spec check each, and their DRC, LVS and extraction a few seconds more. No run.log of
 the CI run holds "timestep too small", and none falls back to a transient operating
 point.
+
+The osc bench then moved its enable from 3 us to 6 us, so that the en-low current is read
+after the wider ladder's taps have charged, and its runs grew by 3 us. The whole CI of
+commit 61e6b81 on a clean clone limited to two cores, run the same way, passed in 40 min
+44 s with 4761 s of user and 45 s of system time, 80.1 CPU-minutes. The spec check of
+signoff/busro.toml took 2284 s and its fault 22 s. The two runs differ by about as much
+as the machine's own spread, so the longer osc runs did not show. Again no run.log holds
+"timestep too small" or falls back to a transient operating point.

@@ -224,8 +224,8 @@ covers each now. Their figures are from the runs that the entries name.
        flow one thread, so that nothing runs beyond the cores
      - the CI runs of b97b09c and d11bc89 on clean clones limited to two cores: 89.6 and
        99.5 CPU-minutes for the same work; with the six more drawn blocks, their six
-       configurations and KLU in the transient and model decks, the CI run of 8ffb6f8
-       took 83.1 CPU-minutes (doc/cpu_times.rst)
+       configurations and KLU in the transient and model decks, the CI runs of 8ffb6f8
+       and 61e6b81 took 83.1 and 80.1 CPU-minutes (doc/cpu_times.rst)
    * - E5
      - CI failed on a machine of two cores
      - high
@@ -233,4 +233,5 @@ covers each now. Their figures are from the runs that the entries name.
        after the other, and then runs the tests
      - the CI runs of b97b09c and d11bc89 on clean clones limited to two cores: green in
        47 min 36 s and 52 min 17 s, SIGNOFF PASS for both configurations, 87 tests passed;
-       the CI run of 8ffb6f8 with eight configurations: green in 42 min 21 s
+       the CI runs of 8ffb6f8 and 61e6b81 with eight configurations: green in 42 min 21 s
+       and 40 min 44 s

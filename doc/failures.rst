@@ -310,3 +310,16 @@ Slow transients with the extracted blocks
   bench then took 193 to 212 s of CPU a corner with the same figures, against 295 s at tt
   and 861 s at ff_cold with the default solver in its block runs. jitter keeps the default
   solver, because KLU breaks .noise.
+
+En-low current read while the taps charge
+  With the wider ladder, the osc bench's supply current with en low, read from 2.5 to
+  2.95 us, rose to 0.59 to 0.95 uA over the corners (1.09 uA at ss_hot held at 3.3 V and
+  27 C, CI run of 8ffb6f8). Cause: the ladder's tap filters and the resistors' body
+  capacitance, about 1.2 pF more than before, still charged to VDD through the disabled
+  ladder. A scratch copy of the deck at tt with en held low read 0.85, 0.37 and 0.34 uA at
+  2.5, 5.5 and 7.5 us. Fix: enable at 6 us and the off current read from 5.5 to 5.95 us,
+  with the run 3 us longer. The off current then reads 0.13 to 0.58 uA over the corners.
+  The figures measured from the enable edge moved a little with the taps' start from VDD,
+  at tt the duty from 50.068 to 50.073 %, the first period from 1.719 to 1.706 us and the
+  spike from 3.47 to 3.49 mV (``signoff sim signoff/busro.toml osc`` at each corner,
+  commit 61e6b81).

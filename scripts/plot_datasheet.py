@@ -244,10 +244,11 @@ def read_enable(path):
 
 def start_up(time, tri, enable):
     """Time from enable in us and tri over the start-up window."""
-    if time[0] > enable - BEFORE_ENABLE or time[-1] < enable + AFTER_ENABLE:
+    # Allow a picosecond for rounding, because the run may stop exactly at the window's end
+    if time[0] > enable - BEFORE_ENABLE + 1e-12 or time[-1] < enable + AFTER_ENABLE - 1e-12:
         fail(f"tri.txt covers {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
              f"short of enable {enable * 1e6:.2f} us - {BEFORE_ENABLE * 1e6:.1f} to + {AFTER_ENABLE * 1e6:.1f} us")
-    window = (time >= enable - BEFORE_ENABLE) & (time <= enable + AFTER_ENABLE)
+    window = (time >= enable - BEFORE_ENABLE - 1e-12) & (time <= enable + AFTER_ENABLE + 1e-12)
     return (time[window] - enable) * 1e6, tri[window]
 
 

@@ -207,6 +207,14 @@ def test_start_up_window():
     assert tri[0] == pytest.approx(5e-6, rel=1e-3)
 
 
+def test_wave_ending_at_the_window_edge():
+    print("wave that stops exactly at the window's end, enable at 6 us")
+    time = np.append(np.arange(0, 10.5e-6, 1e-9), 10.5e-6)
+    offset, _ = datasheet.start_up(time, time, 6e-6)
+    assert offset[-1] == pytest.approx(4.5, abs=2e-3)
+    assert offset[0] == pytest.approx(-0.5, abs=2e-3)
+
+
 def test_short_wave_fails():
     print("wave that ends before the window")
     time = np.arange(0, 6e-6, 1e-9)

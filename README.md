@@ -20,7 +20,7 @@ still while the steering switches change over.
 ## Results
 
 The figures below come from the whole sign-off run in `.ci/run` on a clean clone of
-commit 8ffb6f8, limited to two cores: SIGNOFF PASS for signoff/busro.toml (25 of 25 rows
+commit 61e6b81, limited to two cores: SIGNOFF PASS for signoff/busro.toml (25 of 25 rows
 met, its planted fault caught), SIGNOFF PASS for the configurations of core, ladder,
 trim_res and buffer, and SIGNOFF OPEN for reference, comp_h and comp_l, whose offset rows
 stand in signoff/pending. Every transistor figure marked extracted simulates the seven
@@ -48,12 +48,12 @@ signoff/busro.limits.toml: ss_hot and ss_cold at 2.7 V with wcs passives, ff_col
 | code trimmed at 27 C (temp) |  | extracted | 20 | 3 | 3 | 43 |
 | f at that code, 27 C, MHz (temp) |  | extracted | 1.001 | 0.996 | 0.996 | 0.999 |
 | drift from -40 to 105 C at that code, % (temp) | at most 3 | extracted | 0.73 | 0.40 | 0.40 | 1.01 |
-| duty cycle, code 24, % (osc) | 48 to 52 | extracted | 50.07 | 50.04 | 50.09 | 50.09 |
-| first full period after enable, us (osc) | at most 10 | extracted | 1.72 | 2.27 | 2.10 | 1.32 |
-| supply current at the corner, uA (osc) |  | extracted | 66.8 | 46.9 | 45.0 | 87.6 |
+| duty cycle, code 24, % (osc) | 48 to 52 | extracted | 50.07 | 50.04 | 50.11 | 50.09 |
+| first full period after enable, us (osc) | at most 10 | extracted | 1.71 | 2.25 | 2.09 | 1.31 |
+| supply current at the corner, uA (osc) |  | extracted | 66.8 | 46.9 | 45.1 | 87.6 |
 | supply current at 3.3 V, 27 C, uA (osc) | at most 125, stretch 80 | extracted | 66.8 | 58.0 | 58.0 | 78.8 |
-| supply current with en low, read before the taps settle, uA (osc) |  | extracted | 0.85 | 0.59 | 0.84 | 0.95 |
-| turnover spike on tri, mV (osc) | stretch 5 | extracted | 3.47 | 2.75 | 2.59 | 4.00 |
+| supply current with en low, uA (osc) |  | extracted | 0.37 | 0.13 | 0.25 | 0.58 |
+| turnover spike on tri, mV (osc) | stretch 5 | extracted | 3.49 | 2.75 | 2.61 | 3.96 |
 | OTA loop phase margin, codes 0 and 63, deg (loop) | at least 55 | extracted | 76.8 | 78.6 | 79.1 | 74.8 |
 | buffer loop phase margin, deg (bufloop) | at least 55 | extracted | 70.4 | 71.7 | 67.7 | 69.4 |
 | rtop error after ramps and enable, % (refstart) | at most 2 | extracted | 0.031 | 0.050 | 0.018 | 0.023 |
@@ -62,7 +62,7 @@ signoff/busro.limits.toml: ss_hot and ss_cold at 2.7 V with wcs passives, ff_col
 | period jitter, estimate from .noise, ps (jitter) | stretch, no limit | extracted | 288 | 433 | 382 | 207 |
 
 Over the 20 fixed-seed mismatch samples at tt the duty cycle stays between 49.47 and
-50.58 %. Rows core_trip (level_up, 20 samples at every corner) and slow_start (slowramp
+50.59 %. Rows core_trip (level_up, 20 samples at every corner) and slow_start (slowramp
 bench) are the project's own. The extracted blocks are lighter than their estimated wire
 loads were: td_h + td_l at code 24 in the model's corner tables fell from 20.0 to 18.1 ns
 at tt and from 30.7 to 28.0 ns at ss_hot, and the supply change from 1.18 to 1.30 % to
@@ -70,11 +70,12 @@ at tt and from 30.7 to 28.0 ns at ss_hot, and the supply change from 1.18 to 1.3
 0.22 %, and the calibrated frequency there is 0.9924 MHz on the transistors.
 
 `.ci/run` signs off each configuration with one sign-off job for each core, one after the
-other, and then runs the tests. On a clean clone of 8ffb6f8 limited to two cores
-(`taskset -c 0,1`, an empty HOME) it passed in 42 min 21 s of wall time, within CI's 120
-minutes, with 4938 s of user and 49 s of system time (83.1 CPU-minutes, against the
-budget of 100). The spec check of signoff/busro.toml took 2358 s and its fault 21 s; the
-seven block configurations took 8 to 30 s of spec check each (doc/cpu_times.rst).
+other, and then runs the tests. On a clean clone of 61e6b81 limited to two cores
+(`taskset -c 0,1`, an empty HOME) it passed in 40 min 44 s of wall time, within CI's 120
+minutes, with 4761 s of user and 45 s of system time (80.1 CPU-minutes, against the
+budget of 100). The spec check of signoff/busro.toml took 2284 s and its fault 22 s; the
+seven block configurations took 8 to 30 s of spec check each (doc/cpu_times.rst). The
+run of 8ffb6f8, whose osc bench enabled at 3 us, took 83.1 CPU-minutes.
 
 The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
 27 C, and the temp bench gives the same figures at both slow corners because it sets the
@@ -206,12 +207,6 @@ signed off.
   the model's block runs. Where a deck starts at full supply, a nodeset on the reference
   and bias lines lets KLU find the operating point (doc/failures.rst). jitter and loop
   keep the default solver, jitter because KLU breaks .noise.
-- The osc bench reads the supply current with en low from 2.5 to 2.95 us, just before
-  enable. The wider ladder's body capacitance is still charging through the disabled
-  ladder then, so the figure rose to 0.59 to 0.95 uA over the corners (1.09 uA at ss_hot
-  held at 3.3 V and 27 C). A scratch copy of the deck at tt with en held low read 0.85,
-  0.37 and 0.34 uA at 2.5, 5.5 and 7.5 us. The figure holds no row, and the bench's window
-  is not moved yet.
 - The block rows' mismatch samples run at tt only, as the osc bench's duty row does, and
   each row's nominal figure at all four corners. The ladder's samples were also run at
   the other three corners once (49.950 to 50.047 %).

@@ -64,15 +64,14 @@ The calibration logic, busro_cal, in the core domain:
 Minimum, typical and maximum are taken over the four corners of the sign-off: tt (3.3 V,
 27 C), ss_hot (ss, wcs passives, 2.7 V, 105 C), ss_cold (ss, wcs, 2.7 V, -40 C) and
 ff_cold (ff, bcs, 3.6 V, -40 C). Typical is tt. Every figure comes from the whole
-sign-off run in `.ci/run` on a clean clone of commit 8ffb6f8 (SIGNOFF PASS for
+sign-off run in `.ci/run` on a clean clone of commit 61e6b81 (SIGNOFF PASS for
 signoff/busro.toml), from the bench named in the last column, except the calibration time
 and the two trim steps, which are from the run of commit 899a5d1 before the wire loads,
 and the supply change at codes 0 and 63, which is from `make supply-codes` at b97b09c,
 with only the core drawn and the other blocks on estimated wire loads. The source column
 says whether a figure comes from the real-number model, from the transistors with the
 seven drawn blocks extracted from their layouts (extracted), from the schematic alone, or
-from the routed calibration logic. With en low and the taps settled, a longer run at tt
-reads 0.34 uA.
+from the routed calibration logic.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -93,15 +92,15 @@ reads 0.34 uA.
 | Frequency change with VDD | 2.7 to 3.6 V, code 0 | 1.28 | 1.41 | 1.46 | % | extracted core, estimated loads | supply-codes |
 | Frequency change with VDD | 2.7 to 3.6 V, code 63 | 1.08 | 1.14 | 1.19 | % | extracted core, estimated loads | supply-codes |
 | Frequency drift | -40 to 105 C against 27 C, at the code trimmed at 27 C | 0.40 | 0.73 | 1.01 | % | extracted | temp |
-| Duty cycle | code 24 | 50.04 | 50.07 | 50.09 | % | extracted | osc |
+| Duty cycle | code 24 | 50.04 | 50.07 | 50.11 | % | extracted | osc |
 | level_up trip | core supply at which a high input first passes, 20 mismatch samples | 0.727 | | 0.930 | V | schematic | levelup |
-| Duty cycle | 20 mismatch samples at tt | 49.47 | | 50.58 | % | extracted | osc |
-| First full period after enable | | 1.32 | 1.72 | 2.27 | us | extracted | osc |
+| Duty cycle | 20 mismatch samples at tt | 49.47 | | 50.59 | % | extracted | osc |
+| First full period after enable | | 1.31 | 1.71 | 2.25 | us | extracted | osc |
 | Clock swing into 1 pF | share of VDD | 100.4 | 100.5 | 100.6 | % | extracted | ramp |
-| Supply current, running | at the corner | 45.0 | 66.8 | 87.6 | uA | extracted | osc |
+| Supply current, running | at the corner | 45.1 | 66.8 | 87.6 | uA | extracted | osc |
 | Supply current, running | 3.3 V and 27 C | 58.0 | 66.8 | 78.8 | uA | extracted | osc |
-| Supply current, en low | read 2.5 us after the supply ramp, while the taps still charge | 0.59 | 0.85 | 0.95 | uA | extracted | osc |
-| Turnover step on tri | | 2.59 | 3.47 | 4.00 | mV | extracted | osc |
+| Supply current, en low | 5.5 us after the supply ramp | 0.13 | 0.37 | 0.58 | uA | extracted | osc |
+| Turnover step on tri | | 2.61 | 3.49 | 3.96 | mV | extracted | osc |
 | Reference loop phase margin | codes 0 and 63 | 74.8 | 76.8 | 79.1 | deg | extracted | loop |
 | Period jitter, rms | estimate from .noise | 207 | 288 | 433 | ps | extracted | jitter |
 | busro_cal setup slack | slow and fast Liberty, 5 % derate, 400 ns clock | 39.53 | | | ns | routed netlist | flow |
@@ -165,8 +164,8 @@ calibrate again, or load a code stored from an earlier run.
 ## Start-up and enable
 
 With en low, the ladder, reference, bias, comparators and buffer carry no current, tri is
-held at VSS, clk is low, and the supply current settles to about 0.34 uA at tt once the
-ladder's taps have charged (0.85 uA 2.5 us after the supply ramp). When en rises, the ladder
+held at VSS, clk is low, and the supply current is below 0.6 uA once the ladder's taps
+have charged, several microseconds after the supply ramp. When en rises, the ladder
 taps settle, the reference's start-up leg turns the OTA on, and the first ramp runs from
 0 V to VH, so the first full period ends within 2.5 us of the enable edge. A supply ramp
 with en already high behaves the same once VDD_CORE is valid, because the level shifters
@@ -230,6 +229,6 @@ and the trim range are judged at the nominal corners only.
 ![buffer](buffer_layout.png)
 
 The plots on this page are made by scripts/plot_datasheet.py (`make plots`) from the run
-folders of the CI run of commit 8ffb6f8, the temperature plot from the seven temperatures
-of `make temp-curve` at the same commit, and the layout plots by scripts/plot_layout.py
+folders of the CI run of commit 61e6b81, the temperature plot from the seven temperatures
+of `make temp-curve` at commit 8ffb6f8, whose temp bench is the same, and the layout plots by scripts/plot_layout.py
 (`make layout-plot`).
