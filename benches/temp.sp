@@ -180,7 +180,8 @@ while pass < 4
   let fbest = 1/(t_e - t_s)*1e-6
   echo "f at code $&best, 27 C: $&fbest MHz"
 
-  * Measure the copy at both neighbours
+  * Measure the copy at both neighbours, and keep this code unless one is predicted nearer 1 MHz
+  let next = best
   let k = 0
   while k < 2
     let code = best - 1 + 2*k
@@ -202,18 +203,6 @@ while pass < 4
           op
           let current[code] = -i(vrt)
         end
-      end
-    end
-    let k = k + 1
-  end
-
-  * Keep this code unless a neighbour is predicted nearer 1 MHz
-  let next = best
-  let k = 0
-  while k < 2
-    let code = best - 1 + 2*k
-    if code ge 0
-      if code le 63
         let fnear = fbest*current[code]/current[best]
         if abs(fnear - 1) < abs(fbest - 1)
           let next = code
