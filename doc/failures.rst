@@ -280,8 +280,8 @@ Ladder span under mismatch
 Comparator offsets under mismatch
   The drawn comp_h and comp_l miss their offset rows over 20 mismatch samples at tt:
   comp_h -8.1 to 17.9 mV (sigma 5.9 mV) and comp_l -18.9 to 14.7 mV (sigma 10.2 mV),
-  against 10 mV (``signoff run`` of each block's configuration, with the same spread on the
-  schematics). Cause: the first cut sized comp_h's pair for 3 mV of sigma per device, not
+  against 10 mV (``signoff run`` of each block's configuration in the CI run of 61e6b81,
+  with the same spread on the schematics in ``signoff sim --schematic``). Cause: the first cut sized comp_h's pair for 3 mV of sigma per device, not
   per pair, and left the loads small to keep a and b fast; comp_l's offset comes mostly
   from its 0.4u/0.6u diode loads (7.4 mV each) and 0.3u/0.8u cross pair (4.3 mV each).
   Not fixed yet: larger pairs and loads add capacitance on a and b, where tau already misses
@@ -289,7 +289,8 @@ Comparator offsets under mismatch
 
 Reference offset under mismatch
   The drawn reference gives V(rtop) - vmid of -9.0 to 9.3 mV over 20 mismatch samples at
-  tt, against 2 mV, and the schematic 4.0 mV of sigma. Cause: the first cut sized the
+  tt, against 2 mV (CI run of 61e6b81), and the schematic 4.0 mV of sigma in ``signoff sim
+  --schematic``. Cause: the first cut sized the
   3u/15u pair for about 1.5 mV, but the 2.5u/2u load mirror contributes most of the
   offset. Scratch copies of the schematic gave 3.9 mV of sigma with the pair four times
   larger, 1.6 mV with a 10u/8u mirror and 1.1 mV with both. Not fixed yet: a larger mirror

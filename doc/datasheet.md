@@ -193,7 +193,8 @@ only for every transistor bench: the core, and the blocks that set the frequency
 offsets (ladder, trim_res, reference, comp_h, comp_l and buffer). bias, latch, driver,
 level_up and level_down are still simulated from their schematics with estimated wire
 loads. Each drawn block passes the kit's KLayout DRC with no error and an LVS match in
-netgen, and is signed off alone against one row of its own.
+netgen, and is signed off alone against one row of its own. The figures below are from
+the CI run of commit 61e6b81, on the extracted layouts.
 
 | Block | Matching | Devices | Area (um2) | Wiring (fF) | Own row | Figure | Limit |
 |---|---|---|---|---|---|---|---|
