@@ -13,28 +13,48 @@ XMT6 ts nbias VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMEN tail en_h ts VSS sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair
-* 6 um2 each keeps the offset near 3 mV sigma.
-XM1A a tri tail VSS sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XM1B b vh tail VSS sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* Six 3u fingers a side, common-centroid. 18 um2 puts each device near 1.65 mV
+* sigma and the pair in moderate inversion (gm/ID about 17). A wider pair adds
+* drain and overlap capacitance on a and b faster than it adds gain.
+XM1A a tri tail VSS sg13_hv_nmos w=18u l=1u as=5.4p ad=5.4p ps=21.6u pd=21.6u
+XM1B b vh tail VSS sg13_hv_nmos w=18u l=1u as=5.4p ad=5.4p ps=21.6u pd=21.6u
 
 * preamp loads
-* Narrow diodes in strong inversion keep a and b small. The minimum-width cross
-* pair cancels half of the diode conductance without hysteresis.
-XMPDA a a VDD VDD sg13_hv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPDB b b VDD VDD sg13_hv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPXA a b VDD VDD sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPXB b a VDD VDD sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Two fingers a device, so the diodes and the cross pair are each drawn
+* common-centroid. The long, narrow devices run at a low gm/ID, so their mismatch
+* reaches the input reduced by gm_load/gm_in. The cross pair at 0.6 of the diode
+* cancels part of the diode conductance without hysteresis.
+XMPDA1 a a VDD VDD sg13_hv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPDA2 a a VDD VDD sg13_hv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPDB1 b b VDD VDD sg13_hv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPDB2 b b VDD VDD sg13_hv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPXA1 a b VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPXA2 a b VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPXB1 b a VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPXB2 b a VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * fold the tri side down
 * Only the tri side is folded, so this branch conducts only near and after the trip.
-XMP2A xa a VDD VDD sg13_hv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* XMP2A at 1.08 times the diode centres the trip.
+XMP2A1 xa a VDD VDD sg13_hv_pmos w=0.325u l=0.6u as=0.1105p ad=0.1105p ps=1.33u pd=1.33u
+XMP2A2 xa a VDD VDD sg13_hv_pmos w=0.325u l=0.6u as=0.1105p ad=0.1105p ps=1.33u pd=1.33u
 XMNDA xa xa VSS VSS sg13_hv_nmos w=0.4u l=0.6u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * output stage
-* Push-pull, so it draws no idle current. 1.15u against 2.4u centres the trip
-* within 1 mV of vh at tt; the trip moves about 2 mV per 0.1u of XMN3.
-XMN3 y xa VSS VSS sg13_hv_nmos w=1.15u l=0.6u as=0.391p ad=0.391p ps=2.98u pd=2.98u
-XMP3 y b VDD VDD sg13_hv_pmos w=2.4u l=0.5u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* Push-pull, so it draws no idle current. Both mirrors are built from copies of
+* their diode's unit (three NMOS, eight PMOS), so the balance of the two currents
+* does not rest on a width ratio that moves with the corner.
+XMN3A y xa VSS VSS sg13_hv_nmos w=0.4u l=0.6u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMN3B y xa VSS VSS sg13_hv_nmos w=0.4u l=0.6u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMN3C y xa VSS VSS sg13_hv_nmos w=0.4u l=0.6u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMP3A y b VDD VDD sg13_hv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP3B y b VDD VDD sg13_hv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP3C y b VDD VDD sg13_hv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP3D y b VDD VDD sg13_hv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP3E y b VDD VDD sg13_hv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP3F y b VDD VDD sg13_hv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP3G y b VDD VDD sg13_hv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP3H y b VDD VDD sg13_hv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * output buffer
 * The first stage is a PMOS against a 20u-long pull-down, so it switches once y is
