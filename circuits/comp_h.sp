@@ -13,9 +13,10 @@ XMT6 ts nbias VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMEN tail en_h ts VSS sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair
-* Six 3u fingers a side, common-centroid. 18 um2 puts each device near 1.65 mV
-* sigma and the pair in moderate inversion (gm/ID about 17). A wider pair adds
-* drain and overlap capacitance on a and b faster than it adds gain.
+* Four 4.5u fingers a side, common-centroid with dummies. 18 um2 puts each device
+* near 1.65 mV sigma and the pair in moderate inversion. A wider pair adds drain and
+* overlap capacitance on a and b faster than it adds gain, and its overlap raises the
+* turnover spike on tri by about 0.16 mV per um2 of each device.
 XM1A a tri tail VSS sg13_hv_nmos w=18u l=1u as=5.4p ad=5.4p ps=21.6u pd=21.6u
 XM1B b vh tail VSS sg13_hv_nmos w=18u l=1u as=5.4p ad=5.4p ps=21.6u pd=21.6u
 
