@@ -16,29 +16,36 @@ XMT6 ts pbias VDD VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.6
 XMEN tail en_b ts VDD sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair
-* 8 um2 each for offset. The pair works down to vl = 0.675 V because its
-* drains sit only one NMOS Vgs above VSS.
-XM1A a tri tail VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM1B b vl tail VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 14.4 um2 each for offset, and wide enough to run near weak inversion, so the
+* loads and the gain stage reach the input divided by a larger gm. The pair works
+* down to vl = 0.675 V because its drains sit only one NMOS Vgs above VSS.
+XM1A a tri tail VDD sg13_hv_pmos w=24u l=0.6u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XM1B b vl tail VDD sg13_hv_pmos w=24u l=0.6u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * preamp loads
-* Narrow loads in strong inversion keep the nodes small. The long cross pair
-* cancels a little over half of the diode conductance.
-XMNDA a a VSS VSS sg13_hv_nmos w=0.4u l=0.6u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMNDB b b VSS VSS sg13_hv_nmos w=0.4u l=0.6u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMNXA a b VSS VSS sg13_hv_nmos w=0.3u l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNXB b a VSS VSS sg13_hv_nmos w=0.3u l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Long and narrow, so their mismatch reaches the input at a low gm/ID while the gate
+* area on a and b stays small. Each is split into two series halves, drawn apart for
+* a common centroid. The cross pair cancels a little over half of the diode conductance.
+XMNDA1 a a da VSS sg13_hv_nmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMNDA2 da a VSS VSS sg13_hv_nmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMNDB1 b b db VSS sg13_hv_nmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMNDB2 db b VSS VSS sg13_hv_nmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMNXA1 a b ca VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNXA2 ca b VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNXB1 b a cb VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNXB2 cb a VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * fold the tri side up
 * Only the tri side is folded, so this branch conducts only near and after the trip.
-XMN2A xa a VSS VSS sg13_hv_nmos w=0.4u l=0.6u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMN2A xa a VSS VSS sg13_hv_nmos w=0.4u l=0.9u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMPDA xa xa VDD VDD sg13_hv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * output stage
-* Push-pull, so it draws no idle current. 2.05u against 1.6u centres the trip
-* within 1 mV of vl at tt; the trip moves about 1.2 mV per 0.1u of XMP3.
-XMP3 y xa VDD VDD sg13_hv_pmos w=2.05u l=0.5u as=0.697p ad=0.697p ps=4.78u pd=4.78u
-XMN3 y b VSS VSS sg13_hv_nmos w=1.6u l=0.6u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* Push-pull, so it draws no idle current. 2.23u against 1.6u centres the trip
+* on vl at tt. The 0.9u NMOS lengths here and in the fold keep the trip within
+* 1 mV of vl from ss_cold to ff_cold.
+XMP3 y xa VDD VDD sg13_hv_pmos w=2.23u l=0.5u as=0.7582p ad=0.7582p ps=5.14u pd=5.14u
+XMN3 y b VSS VSS sg13_hv_nmos w=1.6u l=0.9u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * output buffer
 * The first stage is an NMOS against a 20u-long pull-up, so it switches once y is

@@ -8,25 +8,32 @@ start("comp_l")
 
 # Set the rows and the ring edges
 LEFT, RIGHT = -9.7, 18.85
-NTAP_B, NTAP_T = 0.0, 16.8
+PAIR_W, PAIR_L = 6, 0.6
+NTAP_B, NTAP_T = 0.0, 20.8
 PI_B = 1.2
 TAIL_B = 2.8
 OUT_B = 6.0
 PAIR_B = 12.4
 WELL_T = NTAP_T + 0.62
 PTAP_B = WELL_T + 1.0
-LOAD_B = 20.2
-PTAP_T = 24.8
+LOAD_B = 24.2
+PTAP_T = 28.8
 HEAD = LOAD_B - 0.33
-TRACK_A, TRACK_B, TRACK_EN = 21.2, 22.1, 23.0
+TRACK_A, TRACK_B, TRACK_EN = 25.2, 26.1, 27.0
+RING_B = PTAP_T + 0.4
+RING_LEFT = -16.3
+ROW_B = RING_B + 1.7
+TRACK_CA, TRACK_DA, TRACK_DB, TRACK_LA, TRACK_LB = (ROW_B + 1.2 + 0.8 * n for n in range(5))
+RING_T = ROW_B + 5.4
+COLUMN_A, COLUMN_B = -2.0, 0.6
 BUS = PAIR_B - 0.5
 
 # Draw ties, well, implant and thick oxide
 ring(LEFT, NTAP_B, RIGHT, NTAP_T)
 ring(LEFT, PTAP_B, RIGHT, PTAP_T, PSD)
 box(NWELL, LEFT - 0.62, NTAP_B - 0.62, RIGHT + 0.62, WELL_T)
-box(PSD, -8.8, PI_B - 0.45, 17.8, PAIR_B + 2.95)
-box(TGO, LEFT - 1.0, NTAP_B - 1.0, RIGHT + 1.0, PTAP_T + 0.5)
+box(PSD, -8.8, PI_B - 0.45, 17.8, PAIR_B + PAIR_W + 0.95)
+box(TGO, RING_LEFT - 1.0, NTAP_B - 1.0, RIGHT + 1.0, RING_T + 0.5)
 
 # Draw the gated pull-up of the first buffer stage
 # Its gate is contacted at one point only, so that VDD strips can cross it on Metal1.
@@ -52,24 +59,24 @@ wire(2, [(tail, TAIL_B + 3.2), (tail + 0.4, TAIL_B + 3.2), (tail + 0.4, BUS)])
 stack(tail + 0.4, BUS, 1, 2)
 
 # Draw the input pair
-# Each side is four 2u fingers in the order A A B B B B A A, so every drain strip
+# Each side is four 6u fingers in the order A A B B B B A A, so every drain strip
 # is shared and the a and b junctions stay small. The end dummies sit on tail.
 gates = ["tail", "tri", "tri", "vl", "vl", "vl", "vl", "tri", "tri", "tail"]
-strips, _, pair_head = mos(-8.3, PAIR_B, 2, 1, gates, "top", tied=(0, 9))
+strips, _, pair_head = mos(-6.3, PAIR_B, PAIR_W, PAIR_L, gates, "top", tied=(0, 9))
 nets = ["tail", "tail", "a", "tail", "b", "tail", "b", "tail", "a", "tail", "tail"]
 for x, net in zip(strips, nets):
     if net == "tail":
         strap(x, BUS - 0.15, PAIR_B + 0.2)
     else:
         stack(x, PAIR_B + (0.5 if net == "a" else 1.3), 1, 2)
-box(METAL[1], strips[0] - 0.18, BUS - 0.15, strips[-1] + 0.18, BUS + 0.15)
-wire(2, [(-4.8, PAIR_B + 0.5), (4.8, PAIR_B + 0.5)])
-wire(2, [(-1.6, PAIR_B + 1.3), (1.6, PAIR_B + 1.3)])
+box(METAL[1], strips[0] - 0.18, BUS - 0.15, tail + 0.58, BUS + 0.15)
+wire(2, [(-3.6, PAIR_B + 0.5), (3.6, PAIR_B + 0.5)])
+wire(2, [(-1.2, PAIR_B + 1.3), (1.2, PAIR_B + 1.3)])
 
 # Bring tri and vl out to the left edge
-for x in (-4.8, 4.8):
+for x in (-3.6, 3.6):
     stack(x, pair_head, 1, 2)
-wire(2, [(LEFT - 0.3, pair_head), (4.8, pair_head)])
+wire(2, [(LEFT - 0.3, pair_head), (3.6, pair_head)])
 label("tri", 2, LEFT, pair_head)
 strap(0, pair_head, pair_head + 0.92)
 stack(0, pair_head + 0.77, 1, 2)
@@ -79,7 +86,7 @@ label("vl", 2, LEFT, pair_head + 0.77)
 # Draw the fold diode and the output PMOS beside the pair
 # Their heads face the tail so that the sources can run up to the ring.
 pd_xa, pd_vdd, pd_gate, fold_head = device(9.0, PAIR_B, 0.6, 0.5, "xa", "bottom")
-p3_vdd, p3_y, p3_gate, _ = device(11.0, PAIR_B, 2.05, 0.5, "xa", "bottom", head_y=fold_head)
+p3_vdd, p3_y, p3_gate, _ = device(11.0, PAIR_B, 2.23, 0.5, "xa", "bottom", head_y=fold_head)
 box(METAL[1], pd_xa - 0.18, fold_head - 0.18, p3_gate + 0.25, fold_head + 0.18)
 strap(pd_xa, fold_head, PAIR_B + 0.15)
 for x in (pd_vdd, p3_vdd):
@@ -93,46 +100,36 @@ strap(uy_vdd, NTAP_B + 0.3, OUT_B + 1.7)
 strap(pe_vdd, NTAP_B + 0.3, OUT_B + 1.3)
 strap(po_vdd, OUT_B + 1.8, NTAP_T - 0.3)
 
-# Draw the loads, mirrored about the pair's axis
-# The diodes share one source strip on the axis. Drains reach the tracks above the
-# row and sources run up to the ring.
-(da_a, d_vss, db_b), _, _ = mos(-1.5, LOAD_B, 0.4, 0.6, ["a", "b"], "bottom", tied=(0, 1), head_y=HEAD)
-pads((da_a, d_vss, db_b), LOAD_B, 0.4)
-xa_vss, xa_a, xa_gate, _ = device(-3.8, LOAD_B, 0.3, 0.8, "b", "bottom", head_y=HEAD)
-xb_b, xb_vss, xb_gate, _ = device(1.8, LOAD_B, 0.3, 0.8, "a", "bottom", head_y=HEAD)
+# Draw the disable clamps on a and b
 ma_vss, ma_a, ma_gate, _ = device(-5.9, LOAD_B, 0.5, 0.6, "en_b", "bottom", head_y=HEAD)
 mb_b, mb_vss, mb_gate, _ = device(4.1, LOAD_B, 0.5, 0.6, "en_b", "bottom", head_y=HEAD)
 
 # Draw the fold, the output stage, the buffer NMOS and the enable inverter NMOS
-n2_vss, n2_xa, n2_gate, _ = device(6.2, LOAD_B, 0.4, 0.6, "a", "bottom", head_y=HEAD)
-n3_vss, n3_y, n3_gate, _ = device(8.3, LOAD_B, 1.6, 0.6, "b", "bottom", head_y=HEAD)
+n2_vss, n2_xa, n2_gate, _ = device(6.2, LOAD_B, 0.4, 0.9, "a", "bottom", head_y=HEAD)
+n3_vss, n3_y, n3_gate, _ = device(8.6, LOAD_B, 1.6, 0.9, "b", "bottom", head_y=HEAD)
 ni_vss, ni_y1, ni_gate, _ = device(11.5, LOAD_B, 1.2, 0.6, "y", "bottom", head_y=HEAD)
 no_vss, no_out, no_gate, _ = device(13.55, LOAD_B, 1.0, 0.6, "y1", "bottom", head_y=HEAD)
 ne_vss, ne_enb, ne_gate, _ = device(15.65, LOAD_B, 0.5, 0.6, "en_h", "bottom", head_y=HEAD)
 
 # Tie every NMOS source to the ring above
-for x in (d_vss, xa_vss, xb_vss, ma_vss, mb_vss, n2_vss, n3_vss, ni_vss, no_vss, ne_vss):
+for x in (ma_vss, mb_vss, n2_vss, n3_vss, ni_vss, no_vss, ne_vss):
     strap(x, LOAD_B + 0.15, PTAP_T - 0.3)
 
-# Join the load drains on their tracks
-for x in (ma_a, xa_a, da_a):
-    strap(x, LOAD_B + 0.15, TRACK_A + 0.15)
-    stack(x, TRACK_A, 1, 2)
-for x in (db_b, xb_b, mb_b):
-    strap(x, LOAD_B + 0.15, TRACK_B + 0.15)
-    stack(x, TRACK_B, 1, 2)
+# Join the clamp drains on their tracks
+for x, track in ((ma_a, TRACK_A), (mb_b, TRACK_B)):
+    strap(x, LOAD_B + 0.15, track + 0.15)
+    stack(x, track, 1, 2)
 wire(2, [(ma_a, TRACK_A), (n2_gate, TRACK_A)])
-wire(2, [(xa_gate, TRACK_B), (n3_gate, TRACK_B)])
+wire(2, [(COLUMN_B, TRACK_B), (n3_gate, TRACK_B)])
 wire(2, [(ma_gate, TRACK_EN), (ne_enb, TRACK_EN)])
 
 # Lift each gate to its track
-for x, track in ((xa_gate, TRACK_B), (xb_gate, TRACK_A), (ma_gate, TRACK_EN), (mb_gate, TRACK_EN),
-                 (n2_gate, TRACK_A), (n3_gate, TRACK_B)):
+for x, track in ((ma_gate, TRACK_EN), (mb_gate, TRACK_EN), (n2_gate, TRACK_A), (n3_gate, TRACK_B)):
     column(x, [(HEAD, 1), (track, 2)])
 
-# Run a and b up from the pair
-column(-1.55, [(PAIR_B + 0.5, 2), (TRACK_A, 2)])
-column(1.55, [(PAIR_B + 1.3, 2), (TRACK_B, 2)])
+# Run a and b up from the pair to the clamps, the gain stage and the loads
+column(COLUMN_A, [(PAIR_B + 0.5, 2), (TRACK_A, 2), (TRACK_LA, 2)])
+column(COLUMN_B, [(PAIR_B + 1.3, 2), (TRACK_B, 2), (TRACK_LB, 2)])
 
 # Run en_b from both inverter drains and both PMOS gates to the track
 square(CONT, en_gate, pi_head, 0.16)
@@ -164,6 +161,68 @@ for x, y in ((po_gate, po_head), (no_gate, HEAD)):
     wire(2, [(pi_y1, y), (x, y)])
 column(po_out, [(OUT_B + 1.0, 1), (LOAD_B + 0.5, 1)])
 label("rst_h", 3, po_out, LOAD_B + 0.5)
+
+# Draw the loads in their own ring above the gain stage
+# Every load is two series halves placed about the pair's axis, so each device's
+# centroid sits on x = 0. The cross pair's halves meet in one diffusion on the axis,
+# and the row ends in dummies tied to VSS.
+ring(RING_LEFT, RING_B, RIGHT, RING_T, PSD)
+box(PSD, LEFT - 0.1, PTAP_T, RIGHT + 0.1, RING_B)
+for x in (-9.0, 0.0, 9.0, 18.0):
+    box(METAL[1], x - 0.3, PTAP_T - 0.5, x + 0.3, RING_B + 0.5)
+row_head = ROW_B - 0.4
+tracks = {"a": TRACK_LA, "b": TRACK_LB, "ca": TRACK_CA, "da": TRACK_DA, "db": TRACK_DB}
+ends = {net: [] for net in tracks}
+gate_columns = []
+
+def load(x, width, length, gate, left, right):
+    """One load half, its strips strapped to their tracks and its gate lifted to one."""
+    strip_l, strip_r, gate_x, _ = device(x, ROW_B, width, length, gate, "bottom", head_y=row_head)
+    for strip, net in ((strip_l, left), (strip_r, right)):
+        if net == "VSS":
+            strap(strip, ROW_B + 0.15, RING_T - 0.3)
+        else:
+            strap(strip, ROW_B + 0.15, tracks[net] + 0.15)
+            stack(strip, tracks[net], 1, 2)
+            ends[net].append(strip)
+    gate_columns.append((gate_x, gate))
+    return x + length + 2 * 0.6 + 0.6
+
+def dummy(x):
+    strips, _, _ = mos(x, ROW_B, 0.4, 1, ["VSS"], "bottom", tied=(0,), head_y=row_head)
+    pads(strips, ROW_B, 0.4)
+    for strip in strips:
+        strap(strip, ROW_B + 0.15, RING_T - 0.3)
+    return x + 1 + 2 * 0.6 + 0.6
+
+x = dummy(-15.1)
+x = load(x, 0.3, 2, "b", "a", "ca")
+x = load(x, 0.4, 1, "a", "a", "da")
+x = load(x, 0.4, 1, "b", "b", "db")
+
+# Draw both cross halves of b on one diffusion
+strips, xb_gates, _ = mos(x, ROW_B, 0.3, 2, ["a", "a"], "bottom", head_y=row_head)
+pads(strips, ROW_B, 0.3)
+strap(strips[0], ROW_B + 0.15, TRACK_LB + 0.15)
+stack(strips[0], TRACK_LB, 1, 2)
+ends["b"].append(strips[0])
+strap(strips[2], ROW_B + 0.15, RING_T - 0.3)
+gate_columns.append((xb_gates[0], "a"))
+x += 2 * 2 + 3 * 0.6 + 0.6
+
+x = load(x, 0.4, 1, "b", "db", "VSS")
+x = load(x, 0.4, 1, "a", "da", "VSS")
+x = load(x, 0.3, 2, "b", "ca", "VSS")
+dummy(x)
+
+# Join each load net on its track and lift the gates
+ends["a"].append(COLUMN_A)
+ends["b"].append(COLUMN_B)
+for gate_x, net in gate_columns:
+    column(gate_x, [(row_head, 1), (tracks[net], 2)])
+    ends[net].append(gate_x)
+for net, xs in ends.items():
+    wire(2, [(min(xs), tracks[net]), (max(xs), tracks[net])])
 
 # Label the supplies on their rings
 label("VDD", 1, 0, NTAP_B + 0.3)
