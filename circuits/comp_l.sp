@@ -26,25 +26,26 @@ XM1B b vl tail VDD sg13_hv_pmos w=24u l=0.6u as=8.16p ad=8.16p ps=48.68u pd=48.6
 * Long and narrow, so their mismatch reaches the input at a low gm/ID while the gate
 * area on a and b stays small. Each is split into two series halves, drawn apart for
 * a common centroid. The cross pair cancels a little over half of the diode conductance.
-XMNDA1 a a da VSS sg13_hv_nmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMNDA2 da a VSS VSS sg13_hv_nmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMNDB1 b b db VSS sg13_hv_nmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMNDB2 db b VSS VSS sg13_hv_nmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMNXA1 a b ca VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNXA2 ca b VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNXB1 b a cb VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNXB2 cb a VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNDA1 a a da VSS sg13_hv_nmos w=0.6u l=1.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNDA2 da a VSS VSS sg13_hv_nmos w=0.6u l=1.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNDB1 b b db VSS sg13_hv_nmos w=0.6u l=1.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNDB2 db b VSS VSS sg13_hv_nmos w=0.6u l=1.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNXA1 a b ca VSS sg13_hv_nmos w=0.3u l=2.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNXA2 ca b VSS VSS sg13_hv_nmos w=0.3u l=2.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNXB1 b a cb VSS sg13_hv_nmos w=0.3u l=2.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNXB2 cb a VSS VSS sg13_hv_nmos w=0.3u l=2.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * fold the tri side up
 * Only the tri side is folded, so this branch conducts only near and after the trip.
-XMN2A xa a VSS VSS sg13_hv_nmos w=0.4u l=0.9u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMPDA xa xa VDD VDD sg13_hv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* 0.81 um2 for XMN2A, which reaches the input divided by the preamp gain only.
+XMN2A xa a VSS VSS sg13_hv_nmos w=0.6u l=1.35u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPDA xa xa VDD VDD sg13_hv_pmos w=0.9u l=0.75u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
 * output stage
-* Push-pull, so it draws no idle current. 2.23u against 1.6u centres the trip
-* on vl at tt. The 0.9u NMOS lengths here and in the fold keep the trip within
-* 1 mV of vl from ss_cold to ff_cold.
-XMP3 y xa VDD VDD sg13_hv_pmos w=2.23u l=0.5u as=0.7582p ad=0.7582p ps=5.14u pd=5.14u
+* Push-pull, so it draws no idle current. 1.89u against 1.6u centres the trip
+* between the corners. The long NMOS here and in the fold keep the trip within
+* 1.5 mV of vl from ss_cold to ff_cold.
+XMP3 y xa VDD VDD sg13_hv_pmos w=1.89u l=0.5u as=0.6426p ad=0.6426p ps=4.46u pd=4.46u
 XMN3 y b VSS VSS sg13_hv_nmos w=1.6u l=0.9u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * output buffer

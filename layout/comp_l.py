@@ -14,18 +14,24 @@ PI_B = 1.2
 TAIL_B = 2.8
 OUT_B = 6.0
 PAIR_B = 12.4
+PAIR_TOP = PAIR_B + PAIR_W
 WELL_T = NTAP_T + 0.62
 PTAP_B = WELL_T + 1.0
 LOAD_B = 24.2
 PTAP_T = 28.8
 HEAD = LOAD_B - 0.33
-TRACK_A, TRACK_B, TRACK_EN = 25.2, 26.1, 27.0
+TRACK_A, TRACK_EN, TRACK_B = 25.2, 26.1, 27.0
 RING_B = PTAP_T + 0.4
-RING_LEFT = -16.3
-ROW_B = RING_B + 1.7
-TRACK_CA, TRACK_DA, TRACK_DB, TRACK_LA, TRACK_LB = (ROW_B + 1.2 + 0.8 * n for n in range(5))
-RING_T = ROW_B + 5.4
-COLUMN_A, COLUMN_B = -2.0, 0.6
+RING_LEFT = -10.9
+ROW_L = RING_B + 1.7
+LOAD_TRACKS = ["a", "cb", "db", "b", "da", "ca", "VSS"]
+TRACK = {net: ROW_L + 1.2 + 0.8 * n for n, net in enumerate(LOAD_TRACKS)}
+ROW_U = TRACK["VSS"] + 0.8
+RING_T = ROW_U + 2.1
+SIZES = {"x": (0.3, 2.5), "d": (0.6, 1.2)}
+BLOCK_W = 2 * 2.2 + 2 * sum(length for _, length in SIZES.values()) + 4 * 1.2 + 5 * 0.6
+COLUMN_B = BLOCK_W / 2 - 2.8 - SIZES["x"][1] - 1.5
+COLUMN_A = -COLUMN_B
 BUS = PAIR_B - 0.5
 
 # Draw ties, well, implant and thick oxide
@@ -68,10 +74,10 @@ for x, net in zip(strips, nets):
     if net == "tail":
         strap(x, BUS - 0.15, PAIR_B + 0.2)
     else:
-        stack(x, PAIR_B + (0.5 if net == "a" else 1.3), 1, 2)
+        stack(x, PAIR_TOP - (0.5 if net == "a" else 1.3), 1, 2)
 box(METAL[1], strips[0] - 0.18, BUS - 0.15, tail + 0.58, BUS + 0.15)
-wire(2, [(-3.6, PAIR_B + 0.5), (3.6, PAIR_B + 0.5)])
-wire(2, [(-1.2, PAIR_B + 1.3), (1.2, PAIR_B + 1.3)])
+wire(2, [(-3.6, PAIR_TOP - 0.5), (3.6, PAIR_TOP - 0.5)])
+wire(2, [(-1.2, PAIR_TOP - 1.3), (COLUMN_B, PAIR_TOP - 1.3)])
 
 # Bring tri and vl out to the left edge
 for x in (-3.6, 3.6):
@@ -85,8 +91,8 @@ label("vl", 2, LEFT, pair_head + 0.77)
 
 # Draw the fold diode and the output PMOS beside the pair
 # Their heads face the tail so that the sources can run up to the ring.
-pd_xa, pd_vdd, pd_gate, fold_head = device(9.0, PAIR_B, 0.6, 0.5, "xa", "bottom")
-p3_vdd, p3_y, p3_gate, _ = device(11.0, PAIR_B, 2.23, 0.5, "xa", "bottom", head_y=fold_head)
+pd_xa, pd_vdd, pd_gate, fold_head = device(8.4, PAIR_B, 0.9, 0.75, "xa", "bottom")
+p3_vdd, p3_y, p3_gate, _ = device(11.0, PAIR_B, 1.89, 0.5, "xa", "bottom", head_y=fold_head)
 box(METAL[1], pd_xa - 0.18, fold_head - 0.18, p3_gate + 0.25, fold_head + 0.18)
 strap(pd_xa, fold_head, PAIR_B + 0.15)
 for x in (pd_vdd, p3_vdd):
@@ -105,8 +111,8 @@ ma_vss, ma_a, ma_gate, _ = device(-5.9, LOAD_B, 0.5, 0.6, "en_b", "bottom", head
 mb_b, mb_vss, mb_gate, _ = device(4.1, LOAD_B, 0.5, 0.6, "en_b", "bottom", head_y=HEAD)
 
 # Draw the fold, the output stage, the buffer NMOS and the enable inverter NMOS
-n2_vss, n2_xa, n2_gate, _ = device(6.2, LOAD_B, 0.4, 0.9, "a", "bottom", head_y=HEAD)
-n3_vss, n3_y, n3_gate, _ = device(8.6, LOAD_B, 1.6, 0.9, "b", "bottom", head_y=HEAD)
+n2_vss, n2_xa, n2_gate, _ = device(6.2, LOAD_B, 0.6, 1.35, "a", "bottom", head_y=HEAD)
+n3_vss, n3_y, n3_gate, _ = device(9.05, LOAD_B, 1.6, 0.9, "b", "bottom", head_y=HEAD)
 ni_vss, ni_y1, ni_gate, _ = device(11.5, LOAD_B, 1.2, 0.6, "y", "bottom", head_y=HEAD)
 no_vss, no_out, no_gate, _ = device(13.55, LOAD_B, 1.0, 0.6, "y1", "bottom", head_y=HEAD)
 ne_vss, ne_enb, ne_gate, _ = device(15.65, LOAD_B, 0.5, 0.6, "en_h", "bottom", head_y=HEAD)
@@ -128,8 +134,8 @@ for x, track in ((ma_gate, TRACK_EN), (mb_gate, TRACK_EN), (n2_gate, TRACK_A), (
     column(x, [(HEAD, 1), (track, 2)])
 
 # Run a and b up from the pair to the clamps, the gain stage and the loads
-column(COLUMN_A, [(PAIR_B + 0.5, 2), (TRACK_A, 2), (TRACK_LA, 2)])
-column(COLUMN_B, [(PAIR_B + 1.3, 2), (TRACK_B, 2), (TRACK_LB, 2)])
+column(COLUMN_A, [(PAIR_TOP - 0.5, 2), (TRACK_A, 2), (TRACK["a"], 2)])
+column(COLUMN_B, [(PAIR_TOP - 1.3, 2), (TRACK_B, 2), (TRACK["b"], 2)])
 
 # Run en_b from both inverter drains and both PMOS gates to the track
 square(CONT, en_gate, pi_head, 0.16)
@@ -146,8 +152,8 @@ label("en_h", 3, pe_gate, (low_head + HEAD) / 2)
 # Run xa up to the fold
 # It drops to Metal2 below the row, because the output gate's column takes the straight way.
 column(pd_xa, [(PAIR_B + 0.3, 1), (HEAD - 0.57, 2)])
-stack(n2_xa, LOAD_B + 0.2, 1, 2)
-wire(2, [(pd_xa, HEAD - 0.57), (n2_xa, HEAD - 0.57), (n2_xa, LOAD_B + 0.2)])
+stack(n2_xa, LOAD_B + 0.3, 1, 2)
+wire(2, [(pd_xa, HEAD - 0.57), (n2_xa, HEAD - 0.57), (n2_xa, LOAD_B + 0.3)])
 
 # Run y from both pull-ups to the output NMOS and the buffer gate
 column(p3_y, [(OUT_B + 1.75, 1), (PAIR_B + 1.0, 1), (HEAD, 1), (LOAD_B + 0.4, 2)])
@@ -155,74 +161,77 @@ stack(n3_y, LOAD_B + 0.4, 1, 2)
 wire(2, [(n3_y, LOAD_B + 0.4), (p3_y, LOAD_B + 0.4)])
 
 # Run the buffer nets between the rows
-column(pi_y1, [(PI_B + 0.15, 1), (po_head, 2), (HEAD, 2), (LOAD_B + 0.9, 1)])
+# Run y1 up apart from y, because the two swing in opposite directions at the trip
+Y1_RUN = 13.8
+for y in (PI_B + 0.15, LOAD_B + 0.9):
+    stack(pi_y1, y, 1, 2)
+    wire(2, [(pi_y1, y), (Y1_RUN, y)])
+column(Y1_RUN, [(PI_B + 0.15, 2), (po_head, 2), (HEAD, 2), (LOAD_B + 0.9, 2)])
 for x, y in ((po_gate, po_head), (no_gate, HEAD)):
     stack(x, y, 1, 2)
-    wire(2, [(pi_y1, y), (x, y)])
+    wire(2, [(Y1_RUN, y), (x, y)])
 column(po_out, [(OUT_B + 1.0, 1), (LOAD_B + 0.5, 1)])
 label("rst_h", 3, po_out, LOAD_B + 0.5)
 
 # Draw the loads in their own ring above the gain stage
-# Every load is two series halves placed about the pair's axis, so each device's
-# centroid sits on x = 0. The cross pair's halves meet in one diffusion on the axis,
-# and the row ends in dummies tied to VSS.
+# Every load is two series halves in two rows, placed point-symmetric about the
+# block's centre, so each device's centroid sits on x = 0. Dummies tied to VSS end
+# both rows. The tracks run between the rows, and every strip that meets a strip of
+# the other row at the same x goes to a lower track from below than it does from above.
+# The a and b tracks are kept apart to hold down their coupling.
 ring(RING_LEFT, RING_B, RIGHT, RING_T, PSD)
 box(PSD, LEFT - 0.1, PTAP_T, RIGHT + 0.1, RING_B)
 for x in (-9.0, 0.0, 9.0, 18.0):
     box(METAL[1], x - 0.3, PTAP_T - 0.5, x + 0.3, RING_B + 0.5)
-row_head = ROW_B - 0.4
-tracks = {"a": TRACK_LA, "b": TRACK_LB, "ca": TRACK_CA, "da": TRACK_DA, "db": TRACK_DB}
-ends = {net: [] for net in tracks}
-gate_columns = []
+ends = {net: [] for net in LOAD_TRACKS}
 
-def load(x, width, length, gate, left, right):
-    """One load half, its strips strapped to their tracks and its gate lifted to one."""
-    strip_l, strip_r, gate_x, _ = device(x, ROW_B, width, length, gate, "bottom", head_y=row_head)
-    for strip, net in ((strip_l, left), (strip_r, right)):
-        if net == "VSS":
-            strap(strip, ROW_B + 0.15, RING_T - 0.3)
-        else:
-            strap(strip, ROW_B + 0.15, tracks[net] + 0.15)
-            stack(strip, tracks[net], 1, 2)
-            ends[net].append(strip)
-    gate_columns.append((gate_x, gate))
-    return x + length + 2 * 0.6 + 0.6
+def strip_to(x, net, row_edge):
+    strap(x, min(row_edge, TRACK[net] - 0.15), max(row_edge, TRACK[net] + 0.15))
+    stack(x, TRACK[net], 1, 2)
+    ends[net].append(x)
 
-def dummy(x):
-    strips, _, _ = mos(x, ROW_B, 0.4, 1, ["VSS"], "bottom", tied=(0,), head_y=row_head)
-    pads(strips, ROW_B, 0.4)
+def load(x, width, length, gate, left, right, upper):
+    """One load half, its strips taken to their tracks and its gate lifted to one."""
+    if upper:
+        strip_l, strip_r, gate_x, head = device(x, ROW_U, width, length, gate, "top")
+        edge, shift = ROW_U + 0.15, 0.3
+    else:
+        strip_l, strip_r, gate_x, head = device(x, ROW_L, width, length, gate, "bottom")
+        edge, shift = ROW_L + width - 0.15, -0.3
+    strip_to(strip_l, left, edge)
+    strip_to(strip_r, right, edge)
+    column(gate_x + shift, [(head, 1), (TRACK[gate], 2)])
+    ends[gate].append(gate_x + shift)
+
+def dummy(x, upper):
+    base = ROW_U if upper else ROW_L
+    strips, _, _ = mos(x, base, 0.4, 1, ["VSS"], "top" if upper else "bottom", tied=(0,),
+                       head_y=base + 0.8 if upper else base - 0.4)
+    pads(strips, base, 0.4)
     for strip in strips:
-        strap(strip, ROW_B + 0.15, RING_T - 0.3)
-    return x + 1 + 2 * 0.6 + 0.6
+        strip_to(strip, "VSS", base + (0.15 if upper else 0.25))
 
-x = dummy(-15.1)
-x = load(x, 0.3, 2, "b", "a", "ca")
-x = load(x, 0.4, 1, "a", "a", "da")
-x = load(x, 0.4, 1, "b", "b", "db")
+# Place both rows, the upper one mirrored about the centre
+lower = [("x", "b", "a", "ca"), ("d", "a", "a", "da"), ("d", "b", "b", "db"), ("x", "a", "b", "cb")]
+upper = [("x", "a", "cb", "VSS"), ("d", "b", "db", "VSS"), ("d", "a", "da", "VSS"), ("x", "b", "ca", "VSS")]
+for row, is_upper in ((lower, False), (upper, True)):
+    x = -BLOCK_W / 2
+    dummy(x, is_upper)
+    x += 2.8
+    for kind, gate, left, right in row:
+        width, length = SIZES[kind]
+        load(x, width, length, gate, left, right, is_upper)
+        x += length + 1.8
+    dummy(x, is_upper)
 
-# Draw both cross halves of b on one diffusion
-strips, xb_gates, _ = mos(x, ROW_B, 0.3, 2, ["a", "a"], "bottom", head_y=row_head)
-pads(strips, ROW_B, 0.3)
-strap(strips[0], ROW_B + 0.15, TRACK_LB + 0.15)
-stack(strips[0], TRACK_LB, 1, 2)
-ends["b"].append(strips[0])
-strap(strips[2], ROW_B + 0.15, RING_T - 0.3)
-gate_columns.append((xb_gates[0], "a"))
-x += 2 * 2 + 3 * 0.6 + 0.6
-
-x = load(x, 0.4, 1, "b", "db", "VSS")
-x = load(x, 0.4, 1, "a", "da", "VSS")
-x = load(x, 0.3, 2, "b", "ca", "VSS")
-dummy(x)
-
-# Join each load net on its track and lift the gates
+# Join each load net on its track and tie the VSS track to the ring
 ends["a"].append(COLUMN_A)
 ends["b"].append(COLUMN_B)
-for gate_x, net in gate_columns:
-    column(gate_x, [(row_head, 1), (tracks[net], 2)])
-    ends[net].append(gate_x)
+ends["VSS"] += [RING_LEFT + 0.3, RIGHT - 0.3]
+for x in (RING_LEFT + 0.3, RIGHT - 0.3):
+    stack(x, TRACK["VSS"], 1, 2)
 for net, xs in ends.items():
-    wire(2, [(min(xs), tracks[net]), (max(xs), tracks[net])])
+    wire(2, [(min(xs), TRACK[net]), (max(xs), TRACK[net])])
 
 # Label the supplies on their rings
 label("VDD", 1, 0, NTAP_B + 0.3)
