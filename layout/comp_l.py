@@ -18,9 +18,10 @@ PAIR_TOP = PAIR_B + PAIR_W
 WELL_T = NTAP_T + 0.62
 PTAP_B = WELL_T + 1.0
 LOAD_B = 24.2
-PTAP_T = 28.8
+PTAP_T = 27.4
 HEAD = LOAD_B - 0.33
-TRACK_A, TRACK_EN, TRACK_B = 25.2, 26.1, 27.0
+HOP = LOAD_B + 1.0
+TRACK_EN = 26.1
 RING_B = PTAP_T + 0.4
 RING_LEFT = -10.9
 ROW_L = RING_B + 1.7
@@ -106,13 +107,14 @@ strap(uy_vdd, NTAP_B + 0.3, OUT_B + 1.7)
 strap(pe_vdd, NTAP_B + 0.3, OUT_B + 1.3)
 strap(po_vdd, OUT_B + 1.8, NTAP_T - 0.3)
 
-# Draw the disable clamps on a and b
-ma_vss, ma_a, ma_gate, _ = device(-5.9, LOAD_B, 0.5, 0.6, "en_b", "bottom", head_y=HEAD)
-mb_b, mb_vss, mb_gate, _ = device(4.1, LOAD_B, 0.5, 0.6, "en_b", "bottom", head_y=HEAD)
+# Draw the disable clamps and the gain stage's inputs under the a and b runs
+# Each clamp's drain sits on its run, so that a and b need no track of their own here.
+ma_vss, ma_a, ma_gate, _ = device(COLUMN_A - 1.5, LOAD_B, 0.5, 0.6, "en_b", "bottom", head_y=HEAD)
+mb_b, mb_vss, mb_gate, _ = device(COLUMN_B - 0.3, LOAD_B, 0.5, 0.6, "en_b", "bottom", head_y=HEAD)
+n2_vss, n2_xa, n2_gate, _ = device(COLUMN_A - 4.35, LOAD_B, 0.6, 1.35, "a", "bottom", head_y=HEAD)
+n3_vss, n3_y, n3_gate, _ = device(COLUMN_B + 1.8, LOAD_B, 1.6, 0.9, "b", "bottom", head_y=HEAD)
 
-# Draw the fold, the output stage, the buffer NMOS and the enable inverter NMOS
-n2_vss, n2_xa, n2_gate, _ = device(6.2, LOAD_B, 0.6, 1.35, "a", "bottom", head_y=HEAD)
-n3_vss, n3_y, n3_gate, _ = device(9.05, LOAD_B, 1.6, 0.9, "b", "bottom", head_y=HEAD)
+# Draw the buffer NMOS and the enable inverter NMOS
 ni_vss, ni_y1, ni_gate, _ = device(11.5, LOAD_B, 1.2, 0.6, "y", "bottom", head_y=HEAD)
 no_vss, no_out, no_gate, _ = device(13.55, LOAD_B, 1.0, 0.6, "y1", "bottom", head_y=HEAD)
 ne_vss, ne_enb, ne_gate, _ = device(15.65, LOAD_B, 0.5, 0.6, "en_h", "bottom", head_y=HEAD)
@@ -121,21 +123,17 @@ ne_vss, ne_enb, ne_gate, _ = device(15.65, LOAD_B, 0.5, 0.6, "en_h", "bottom", h
 for x in (ma_vss, mb_vss, n2_vss, n3_vss, ni_vss, no_vss, ne_vss):
     strap(x, LOAD_B + 0.15, PTAP_T - 0.3)
 
-# Join the clamp drains on their tracks
-for x, track in ((ma_a, TRACK_A), (mb_b, TRACK_B)):
-    strap(x, LOAD_B + 0.15, track + 0.15)
-    stack(x, track, 1, 2)
-wire(2, [(ma_a, TRACK_A), (n2_gate, TRACK_A)])
-wire(2, [(COLUMN_B, TRACK_B), (n3_gate, TRACK_B)])
-wire(2, [(ma_gate, TRACK_EN), (ne_enb, TRACK_EN)])
-
-# Lift each gate to its track
-for x, track in ((ma_gate, TRACK_EN), (mb_gate, TRACK_EN), (n2_gate, TRACK_A), (n3_gate, TRACK_B)):
-    column(x, [(HEAD, 1), (track, 2)])
-
 # Run a and b up from the pair to the clamps, the gain stage and the loads
-column(COLUMN_A, [(PAIR_TOP - 0.5, 2), (TRACK_A, 2), (TRACK["a"], 2)])
-column(COLUMN_B, [(PAIR_TOP - 1.3, 2), (TRACK_B, 2), (TRACK["b"], 2)])
+for drain, gate, run, low in ((ma_a, n2_gate, COLUMN_A, PAIR_TOP - 0.5), (mb_b, n3_gate, COLUMN_B, PAIR_TOP - 1.3)):
+    strap(drain, LOAD_B + 0.15, HOP + 0.15)
+    column(run, [(low, 2), (HOP, 1), (TRACK["a" if run < 0 else "b"], 2)])
+    column(gate, [(HEAD, 1), (HOP, 2)])
+    wire(2, [(gate, HOP), (run, HOP)])
+
+# Lift the clamp gates to the enable track
+wire(2, [(ma_gate, TRACK_EN), (ne_enb, TRACK_EN)])
+for x in (ma_gate, mb_gate):
+    column(x, [(HEAD, 1), (TRACK_EN, 2)])
 
 # Run en_b from both inverter drains and both PMOS gates to the track
 square(CONT, en_gate, pi_head, 0.16)
