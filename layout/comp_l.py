@@ -8,8 +8,8 @@ start("comp_l")
 
 # Set the rows and the ring edges
 LEFT, RIGHT = -9.7, 18.85
-PAIR_W, PAIR_L = 6, 0.6
-NTAP_B, NTAP_T = 0.0, 20.8
+PAIR_W, PAIR_L = 7, 0.6
+NTAP_B, NTAP_T = 0.0, 21.8
 PI_B = 1.2
 TAIL_B = 2.8
 OUT_B = 6.0
@@ -17,11 +17,11 @@ PAIR_B = 12.4
 PAIR_TOP = PAIR_B + PAIR_W
 WELL_T = NTAP_T + 0.62
 PTAP_B = WELL_T + 1.0
-LOAD_B = 24.2
-PTAP_T = 27.4
+LOAD_B = WELL_T + 2.78
+PTAP_T = LOAD_B + 3.2
 HEAD = LOAD_B - 0.33
 HOP = LOAD_B + 1.0
-TRACK_EN = 26.1
+TRACK_EN = LOAD_B + 1.9
 RING_B = PTAP_T + 0.4
 RING_LEFT = -10.9
 ROW_L = RING_B + 1.7
@@ -56,9 +56,18 @@ for x in strips[::2]:
 for x in strips[1::2]:
     stack(x, TAIL_B + 1.0, 1, 2)
 label("pbias", 1, 0, tail_head)
+
+# Draw the short seventh tail unit apart, on the left
+# Its gate rises to the tail's gate line on Metal3, clear of the pull-up's gate.
+t7_vdd, t7_ts, t7_gate, t7_head = device(-8.6, TAIL_B, 1.5, 1, "pbias", "top")
+strap(t7_vdd, NTAP_B + 0.3, TAIL_B + 0.2)
+stack(t7_ts, TAIL_B + 1.0, 1, 2)
+column(t7_gate, [(t7_head, 1), (tail_head, 2)])
+stack(strips[2], tail_head, 1, 2)
+wire(2, [(t7_gate, tail_head), (strips[2], tail_head)])
 ts, tail, en_gate, en_head = device(5.6, TAIL_B, 4, 0.5, "en_b", "top")
 stack(ts, TAIL_B + 1.0, 1, 2)
-wire(2, [(strips[1], TAIL_B + 1.0), (ts, TAIL_B + 1.0)])
+wire(2, [(t7_ts, TAIL_B + 1.0), (ts, TAIL_B + 1.0)])
 
 # Take tail clear of the enable gate's via before it rises to the bus
 stack(tail, TAIL_B + 3.2, 1, 2)
@@ -66,7 +75,7 @@ wire(2, [(tail, TAIL_B + 3.2), (tail + 0.4, TAIL_B + 3.2), (tail + 0.4, BUS)])
 stack(tail + 0.4, BUS, 1, 2)
 
 # Draw the input pair
-# Each side is four 6u fingers in the order A A B B B B A A, so every drain strip
+# Each side is four 7u fingers in the order A A B B B B A A, so every drain strip
 # is shared and the a and b junctions stay small. The end dummies sit on tail.
 gates = ["tail", "tri", "tri", "vl", "vl", "vl", "vl", "tri", "tri", "tail"]
 strips, _, pair_head = mos(-6.3, PAIR_B, PAIR_W, PAIR_L, gates, "top", tied=(0, 9))
@@ -92,8 +101,8 @@ label("vl", 2, LEFT, pair_head + 0.77)
 
 # Draw the fold diode and the output PMOS beside the pair
 # Their heads face the tail so that the sources can run up to the ring.
-pd_xa, pd_vdd, pd_gate, fold_head = device(8.4, PAIR_B, 0.9, 0.75, "xa", "bottom")
-p3_vdd, p3_y, p3_gate, _ = device(11.0, PAIR_B, 1.89, 0.5, "xa", "bottom", head_y=fold_head)
+pd_xa, pd_vdd, pd_gate, fold_head = device(8.4, PAIR_B, 1.05, 0.875, "xa", "bottom")
+p3_vdd, p3_y, p3_gate, _ = device(11.0, PAIR_B, 2.18, 0.5, "xa", "bottom", head_y=fold_head)
 box(METAL[1], pd_xa - 0.18, fold_head - 0.18, p3_gate + 0.25, fold_head + 0.18)
 strap(pd_xa, fold_head, PAIR_B + 0.15)
 for x in (pd_vdd, p3_vdd):
@@ -111,7 +120,7 @@ strap(po_vdd, OUT_B + 1.8, NTAP_T - 0.3)
 # Each clamp's drain sits on its run, so that a and b need no track of their own here.
 ma_vss, ma_a, ma_gate, _ = device(COLUMN_A - 1.5, LOAD_B, 0.5, 0.6, "en_b", "bottom", head_y=HEAD)
 mb_b, mb_vss, mb_gate, _ = device(COLUMN_B - 0.3, LOAD_B, 0.5, 0.6, "en_b", "bottom", head_y=HEAD)
-n2_vss, n2_xa, n2_gate, _ = device(COLUMN_A - 4.35, LOAD_B, 0.6, 1.35, "a", "bottom", head_y=HEAD)
+n2_vss, n2_xa, n2_gate, _ = device(COLUMN_A - 4.8, LOAD_B, 0.7, 1.8, "a", "bottom", head_y=HEAD)
 n3_vss, n3_y, n3_gate, _ = device(COLUMN_B + 1.8, LOAD_B, 1.6, 0.9, "b", "bottom", head_y=HEAD)
 
 # Draw the buffer NMOS and the enable inverter NMOS
