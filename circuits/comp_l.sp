@@ -7,7 +7,7 @@ XMPE en_b en_h VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.
 
 * tail, six pbias units and a short seventh, with enable switch
 * About 9.7 uA at tt, which is the only current drawn while tri is away from vl.
-* The 1.5u unit adds 3 % for speed and keeps iq within 0.4 uA of six units.
+* The 1.5u unit adds 3 % of current for speed.
 XMT1 ts pbias VDD VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMT2 ts pbias VDD VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMT3 ts pbias VDD VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -27,7 +27,7 @@ XM1B b vl tail VDD sg13_hv_pmos w=28u l=0.6u as=9.52p ad=9.52p ps=56.68u pd=56.6
 * preamp loads
 * Long and narrow, so their mismatch reaches the input at a low gm/ID while the gate
 * area on a and b stays small. Each is split into two series halves, drawn apart for
-* a common centroid. The cross pair cancels a little over half of the diode conductance.
+* a common centroid. The cross pair cancels part of the diode conductance.
 XMNDA1 a a da VSS sg13_hv_nmos w=0.6u l=1.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNDA2 da a VSS VSS sg13_hv_nmos w=0.6u l=1.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNDB1 b b db VSS sg13_hv_nmos w=0.6u l=1.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u

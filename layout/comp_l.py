@@ -168,7 +168,7 @@ stack(n3_y, LOAD_B + 0.4, 1, 2)
 wire(2, [(n3_y, LOAD_B + 0.4), (p3_y, LOAD_B + 0.4)])
 
 # Run the buffer nets between the rows
-# Run y1 up apart from y, because the two swing in opposite directions at the trip
+# y1 takes its own run, clear of y, because the two swing in opposite directions at the trip.
 Y1_RUN = 13.8
 for y in (PI_B + 0.15, LOAD_B + 0.9):
     stack(pi_y1, y, 1, 2)
