@@ -75,9 +75,10 @@ XMKND2 dummy ncas nsd VSS sg13_hv_nmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.68u p
 XMKND3 dummy ncas nsd VSS sg13_hv_nmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMKND4 dummy ncas nsd VSS sg13_hv_nmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* Integrator, 1.89 pF of cap_cmim with its bottom plate on VSS
-* 35.5 um keeps f(0) above 1 MHz at ss_hot with the tuning range's margin.
-XCI tri VSS cap_cmim w=35.5u l=35.5u
+* Integrator, 1.85 pF of cap_cmim with its bottom plate on VSS
+* 35.1 um keeps f(0) above 1 MHz at ss_hot with the tuning range's margin, with the
+* gate capacitance of both comparators' input pairs on tri.
+XCI tri VSS cap_cmim w=35.1u l=35.1u
 
 * Hold tri at VSS while disabled
 XMEP enb en_h VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u

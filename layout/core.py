@@ -183,7 +183,7 @@ for x in (TAPS["tri"], TAPS["dummy"]):
 label("dummy", 4, 16.2, TRI_Y)
 
 # Draw the integrator beside the cascodes
-CAP = 35.5
+CAP = 35.1
 mim(-18.2 - CAP, TRI_Y - CAP / 2, CAP)
 box(METAL[5], -16.9, TRI_Y - 0.5, -15.9, TRI_Y + 0.5)
 stack(-16.4, TRI_Y, 4, 6)
