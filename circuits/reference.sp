@@ -20,24 +20,29 @@ XMC0B rtop pcas nd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.6
 XMC0C rtop pcas nd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMC0D rtop pcas nd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* tail bias, I/16 from pg into a diode
-XMPT ntb pg VDD VDD sg13_hv_pmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* tail bias, just under I/16 from pg into a diode
+* 2.4u instead of 2.5u, because the tail's higher drain voltage under the weak-inversion pair adds 3 % to its current.
+XMPT ntb pg VDD VDD sg13_hv_pmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMNT ntb ntb VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tail, I/8
 XMN0 tail ntb VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* input pair, gm/ID near 10 keeps Cc small and slewing fast, 45 um2 for about 1.5 mV offset
-XMN1 load rtop tail VSS sg13_hv_nmos w=3u l=15u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMN2 pg vmid tail VSS sg13_hv_nmos w=3u l=15u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* input pair in weak inversion, gm/ID near 25, 360 um2 for about 0.5 mV offset
+XMN1 load rtop tail VSS sg13_hv_nmos w=60u l=6u as=20.4p ad=20.4p ps=120.7u pd=120.7u
+XMN2 pg vmid tail VSS sg13_hv_nmos w=60u l=6u as=20.4p ad=20.4p ps=120.7u pd=120.7u
 
 * load mirror at the mirror-unit current density, so pg sits where MP0 needs it
-XMP1 load load VDD VDD sg13_hv_pmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMP2 pg load VDD VDD sg13_hv_pmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* 39 um2 puts its threshold mismatch near 0.45 mV at the input, and its gate pole
+* near 3 MHz stays above the loop's crossover.
+XMP1 load load VDD VDD sg13_hv_pmos w=7u l=5.6u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMP2 pg load VDD VDD sg13_hv_pmos w=7u l=5.6u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 
-* Miller compensation from pg to rtop, Rz above 1/gm of MP0 moves its zero to the left half-plane
-XCC pg comp cap_cmim w=18.4u l=18.4u
-XRZ comp rtop VSS rppd w=1u l=58u
+* Miller compensation from pg to rtop
+* Rz near 4/gm of MP0 puts a left half-plane zero under the rtop pole, which the pair's
+* gate capacitance has pulled down. A larger Cc slows the start from enable.
+XCC pg comp cap_cmim w=24.4u l=24.4u
+XRZ comp rtop VSS rppd w=1u l=230u
 
 * start-up leg, pulls pg until the tail diode conducts
 XMS1 pg start VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
