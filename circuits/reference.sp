@@ -20,13 +20,16 @@ XMC0B rtop pcas nd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.6
 XMC0C rtop pcas nd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMC0D rtop pcas nd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* tail bias, just under I/16 from pg into a diode
-* 2.4u instead of 2.5u, because the tail's higher drain voltage under the weak-inversion pair adds 3 % to its current.
-XMPT ntb pg VDD VDD sg13_hv_pmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* tail bias, I/20 from pg into a diode
+* The weak-inversion pair's gm follows the tail current, so a lower tail keeps the crossover
+* below the rtop pole at ff_cold.
+XMPT ntb pg VDD VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNT ntb ntb VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* tail, I/8
-XMN0 tail ntb VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tail, I/10, two diode units as drawn
+* One 4u device carries about a fifth less than two 2u units at this length.
+XMN0A tail ntb VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN0B tail ntb VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * input pair in weak inversion, gm/ID near 25, 360 um2 for about 0.5 mV offset
 XMN1 load rtop tail VSS sg13_hv_nmos w=60u l=6u as=20.4p ad=20.4p ps=120.7u pd=120.7u
@@ -46,7 +49,8 @@ XRZ comp rtop VSS rppd w=1u l=230u
 
 * start-up leg, pulls pg until the tail diode conducts
 XMS1 pg start VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMS3 start ntb VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS3A start ntb VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS3B start ntb VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS4 start enb VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Keep this pull-up weak, because it draws about 0.2 uA against XMS3 once the reference runs.

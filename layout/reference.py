@@ -95,8 +95,8 @@ column(strips[2], [(P1_TOP - 0.6, 1), (PG_Y, 2)])
 load_top = strips[0]
 
 # Draw the tail bias PMOS
-strips, _, _ = mos(36.0, P1_TOP - 2.4, 2.4, 2, ["pg"], "top")
-strap(strips[0], P1_TOP - 2.2, NTAP_B + SD - 0.1)
+strips, _, _ = mos(36.0, P1_TOP - 2.0, 2.0, 2, ["pg"], "top")
+strap(strips[0], P1_TOP - 1.8, NTAP_B + SD - 0.1)
 column(37.6, [(P1_HEAD, 1), (PG_Y, 2)])
 
 # Draw the start-up pull-down, enable inverter NMOS and start-up switch
