@@ -20,13 +20,13 @@ XMC0B rtop pcas nd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.6
 XMC0C rtop pcas nd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMC0D rtop pcas nd VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* tail bias, I/20 from pg into a diode
+* tail bias, I/18 from pg into a diode
 * The weak-inversion pair's gm follows the tail current, so a lower tail keeps the crossover
 * below the rtop pole at ff_cold.
-XMPT ntb pg VDD VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPT ntb pg VDD VDD sg13_hv_pmos w=2.2u l=2u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XMNT ntb ntb VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* tail, I/10, two diode units as drawn
+* tail, I/9, two diode units as drawn
 * One 4u device carries about a fifth less than two 2u units at this length.
 XMN0A tail ntb VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN0B tail ntb VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -44,7 +44,7 @@ XMP2 pg load VDD VDD sg13_hv_pmos w=7u l=5.6u as=2.38p ad=2.38p ps=14.68u pd=14.
 * Miller compensation from pg to rtop
 * Rz near 4/gm of MP0 puts a left half-plane zero under the rtop pole, which the pair's
 * gate capacitance has pulled down. A larger Cc slows the start from enable.
-XCC pg comp cap_cmim w=24.4u l=24.4u
+XCC pg comp cap_cmim w=24.7u l=24.7u
 XRZ comp rtop VSS rppd w=1u l=230u
 
 * start-up leg, pulls pg until the tail diode conducts

@@ -95,7 +95,7 @@ column(strips[2], [(P1_TOP - 0.6, 1), (PG_Y, 2)])
 load_top = strips[0]
 
 # Draw the tail bias PMOS
-strips, _, _ = mos(36.0, P1_TOP - 2.0, 2.0, 2, ["pg"], "top")
+strips, _, _ = mos(36.0, P1_TOP - 2.2, 2.2, 2, ["pg"], "top")
 strap(strips[0], P1_TOP - 1.8, NTAP_B + SD - 0.1)
 column(37.6, [(P1_HEAD, 1), (PG_Y, 2)])
 
@@ -185,7 +185,7 @@ column(60.0, [(PG_Y, 2), (PAIR_PG_Y, 2)])
 label("rtop", 3, 20.0, EN_Y - 2)
 
 # Draw the Miller cap on the right, top plate on pg and bottom plate on comp
-CAP = 24.4
+CAP = 24.7
 # Keep the plate's TopMetal1 above the strap's top edge, so the strap leaves no narrow step
 CAP_Y = PG_Y - CAP + 1.5
 mim(72.0, CAP_Y, CAP)
