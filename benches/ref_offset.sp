@@ -26,7 +26,7 @@ xbias VDD 0 en_h pg pcas ncas nbias pbias bias
 * The loop's zero-current state is also a solution, and from a start at 0 V the
 * solver can fall back to a transient operating point under mismatch.
 .nodeset v(pg)={vdd-0.78} v(rtop)={vdd/2} v(vmid)={vdd/2} v(xref.nd)={vdd-0.28} v(xref.load)={vdd-0.77}
-+ v(xref.ntb)=0.63 v(xref.tail)=0.69 v(xref.comp)={vdd/2} v(pcas)={vdd-1.12} v(ncas)=1.0 v(nbias)=0.67
++ v(xref.ntb)=0.63 v(xref.tail)={vdd/2-0.75} v(xref.comp)={vdd/2} v(pcas)={vdd-1.12} v(ncas)=1.0 v(nbias)=0.67
 + v(pbias)={vdd-0.72}
 
 .control
