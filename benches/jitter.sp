@@ -62,7 +62,18 @@ xrcheckh rch 0 0 rhigh w=1u l=169u
 ircheckh 0 rch dc 0 ac 0
 bkelvin kelvin 0 v=temper+273.15
 
+* Start the operating point near the running reference
+* From a start at 0 V the trim network's extracted units meet a singular matrix, and
+* gmin and source stepping fail until ngspice falls back to a transient operating point.
+.nodeset v(pg)={vdd-0.78} v(rtop)={vdd/2} v(vmid)={vdd/2} v(xref.nd)={vdd-0.28} v(xref.load)={vdd-0.77}
++ v(xref.ntb)=0.63 v(xref.tail)={vdd/2-0.75} v(xref.comp)={vdd/2} v(pcas)={vdd-1.12} v(ncas)=1.0 v(nbias)=0.67
++ v(pbias)={vdd-0.72}
+.option itl1=1000
+
 .control
+* Abort instead of falling back to a transient operating point
+optran 1 1 1 0 1n 0
+
 * operating point
 op
 let half = v(vdd)/2
@@ -91,10 +102,10 @@ echo "v_high = $&vhigh" >> operating.txt
 echo "v_low = $&vlow" >> operating.txt
 
 * trip points at y = VDD/2
-dc vth $from_hs $to_hs 50u
+dc vth $from_hs $to_hs 100u
 meas dc trip_h when v(xch.y)=$halfs
 set trip_hs = "$&trip_h"
-dc vtl $from_ls $to_ls 50u
+dc vtl $from_ls $to_ls 100u
 meas dc trip_l when v(xcl.y)=$halfs
 set trip_ls = "$&trip_l"
 alter vth dc = $trip_hs
