@@ -59,10 +59,10 @@ checks: build
 SUPPLY_CODES := build/supply_codes
 supply-codes: build
 	mkdir -p $(SUPPLY_CODES)
-	sed 's/^.param code=24 tstop=5u/.param code=0 tstop=5u/' benches/supply.sp > $(SUPPLY_CODES)/supply_0.sp
-	sed 's/^.param code=24 tstop=5u/.param code=63 tstop=7u/' benches/supply.sp > $(SUPPLY_CODES)/supply_63.sp
-	grep -q '^.param code=0 tstop=5u$$' $(SUPPLY_CODES)/supply_0.sp
-	grep -q '^.param code=63 tstop=7u$$' $(SUPPLY_CODES)/supply_63.sp
+	sed 's/^.param code=24 tstop=6.2u/.param code=0 tstop=6.2u/' benches/supply.sp > $(SUPPLY_CODES)/supply_0.sp
+	sed 's/^.param code=24 tstop=6.2u/.param code=63 tstop=7.8u/' benches/supply.sp > $(SUPPLY_CODES)/supply_63.sp
+	grep -q '^.param code=0 tstop=6.2u$$' $(SUPPLY_CODES)/supply_0.sp
+	grep -q '^.param code=63 tstop=7.8u$$' $(SUPPLY_CODES)/supply_63.sp
 	printf 'include = "signoff/busro.toml"\n[[bench]]\nname = "supply_0"\ndeck = "$(SUPPLY_CODES)/supply_0.sp"\n[[bench]]\nname = "supply_63"\ndeck = "$(SUPPLY_CODES)/supply_63.sp"\n' > $(SUPPLY_CODES)/codes.toml
 	$(MAKE) -k -j4 --no-print-directory $(foreach code,0 63,$(foreach corner,$(MODEL_CORNERS),$(SUPPLY_CODES)/run_$(code)_$(corner)))
 

@@ -38,7 +38,7 @@ xdut VDD VDD_CORE 0 en trim5 trim4 trim3 trim2 trim1 trim0 clk clk_core busro
 
 .control
 save v(clk) v(xdut.tri) v(xdut.dummy) i(vsup) v(xdut.xcore.pcm) v(xdut.xcore.ncm) v(VDD)
-tran 1n 10.5u 0 20n
+tran 1n 12u 0 20n
 let half = vsupply/2
 
 * Supply current while disabled
@@ -52,12 +52,13 @@ let t_first_us = (t_r2 - 6u)*1e6
 echo "t_first_us = $&t_first_us"
 
 * Period and duty over one cycle
-* The cycle after the first one is already settled to 0.01 ns. Rise 3 comes by
-* about 10.0 us at 0.75 MHz, the lowest frequency the rows allow. The run goes on to
-* 10.5 us, a third of a period beyond it, so that the spike measurement finds the
+* The cycle from rise 2 is still 0.3 to 0.5 % off while the ladder taps and the
+* reference settle after enable, and the one from rise 3 is settled to 0.03 %. Rise 4
+* comes by about 11.5 us at 0.75 MHz, the lowest frequency the rows allow. The run goes
+* on to 12 us, a third of a period beyond it, so that the spike measurement finds the
 * turning point after it and three settled ones in all.
-meas tran t_a when v(clk)=$&half rise=2 from=6u
-meas tran t_b when v(clk)=$&half rise=3 from=6u
+meas tran t_a when v(clk)=$&half rise=3 from=6u
+meas tran t_b when v(clk)=$&half rise=4 from=6u
 meas tran t_fa when v(clk)=$&half fall=1 from=t_a
 let f_mhz = 1/(t_b - t_a)*1e-6
 echo "f_mhz = $&f_mhz"

@@ -18,7 +18,7 @@ ren enx en 1k
 
 * Reset code 24 (011000b)
 * make supply-codes runs copies at codes 0 and 63 with a longer run.
-.param code=24 tstop=5u
+.param code=24 tstop=6.2u
 .param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
 .param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 vt5 c5 0 {vdd_core*b5}
@@ -52,8 +52,8 @@ foreach vs 2.7 3.0 3.3 3.6
   alter @vsup[pwl] = [ 0 0 0.2u $vs ]
   let half = $vs/2
   tran 1n $&tstop 0 20n
-  meas tran t_s when v(clk)=$&half rise=2 from=0.5u
-  meas tran t_e when v(clk)=$&half rise=3 from=0.5u
+  meas tran t_s when v(clk)=$&half rise=3 from=0.5u
+  meas tran t_e when v(clk)=$&half rise=4 from=0.5u
   let f = 1/(t_e - t_s)*1e-6
   echo "f at $vs V: $&f MHz"
   set fs$k = "$&f"

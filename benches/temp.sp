@@ -94,9 +94,9 @@ let v4 = vcoresupply
 let v3 = vcoresupply
 alter vt4 dc=$&v4
 alter vt3 dc=$&v3
-tran 1n 5u 0 20n
-meas tran t_s when v(clk)=$&half rise=2 from=0.5u
-meas tran t_e when v(clk)=$&half rise=3 from=0.5u
+tran 1n 6.2u 0 20n
+meas tran t_s when v(clk)=$&half rise=3 from=0.5u
+meas tran t_e when v(clk)=$&half rise=4 from=0.5u
 let f24 = 1/(t_e - t_s)*1e-6
 echo "f at code 24, 27 C: $&f24 MHz"
 
@@ -174,9 +174,9 @@ while pass < 4
   alter vt2 dc=$&v2
   alter vt1 dc=$&v1
   alter vt0 dc=$&v0
-  tran 1n 5u 0 20n
-  meas tran t_s when v(clk)=$&half rise=2 from=0.5u
-  meas tran t_e when v(clk)=$&half rise=3 from=0.5u
+  tran 1n 5.4u 0 20n
+  meas tran t_s when v(clk)=$&half rise=3 from=0.5u
+  meas tran t_e when v(clk)=$&half rise=4 from=0.5u
   let fbest = 1/(t_e - t_s)*1e-6
   echo "f at code $&best, 27 C: $&fbest MHz"
 
@@ -243,9 +243,9 @@ echo "f at 27 C: $&fbest MHz"
 set idx = 1
 foreach tc -40 105
   option temp=$tc
-  tran 1n 5u 0 20n
-  meas tran t_s when v(clk)=$&half rise=2 from=0.5u
-  meas tran t_e when v(clk)=$&half rise=3 from=0.5u
+  tran 1n 5.4u 0 20n
+  meas tran t_s when v(clk)=$&half rise=3 from=0.5u
+  meas tran t_e when v(clk)=$&half rise=4 from=0.5u
   let fnow = 1/(t_e - t_s)*1e-6
   let ftemp[$idx] = fnow
   echo "f at $tc C: $&fnow MHz"

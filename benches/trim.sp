@@ -59,14 +59,15 @@ foreach code 24 0 63
   alter vt1 dc=$&v1
   alter vt0 dc=$&v0
 
-  * Stop after the 3rd rising edge, about 5.5 us at code 63 at the slow corners
-  set stop = 5u
+  * Measure from the 3rd to the 4th rising edge, after the taps and the reference
+  * have settled, and stop after it, about 7.4 us at code 63 at the slow corners
+  set stop = 6.2u
   if $code = 63
-    set stop = 6.2u
+    set stop = 7.8u
   end
   tran 1n $stop 0 20n
-  meas tran t_s when v(clk)=$&half rise=2 from=0.5u
-  meas tran t_e when v(clk)=$&half rise=3 from=0.5u
+  meas tran t_s when v(clk)=$&half rise=3 from=0.5u
+  meas tran t_e when v(clk)=$&half rise=4 from=0.5u
   let f = 1/(t_e - t_s)*1e-6
   set f$code = "$&f"
 end

@@ -183,14 +183,14 @@ def oscillator_period(output, name):
 
 
 def stop_time(period):
-    """End of a whole-oscillator run, past its third rising edge.
+    """End of a whole-oscillator run, past its fourth rising edge.
 
     The first rising edge comes after the enable at 0.3 us, the reference start and the
-    first ramp from 0 V (three quarters of a period), so the third comes about 2.75
+    first ramp from 0 V (three quarters of a period), so the fourth comes about 3.75
     periods after the start. The estimate runs long by its 80 ns of delays, and the
     margin covers a start of up to 0.8 us.
     """
-    return 1.0e-6 + 2.85 * period
+    return 1.0e-6 + 3.85 * period
 
 
 def estimated_period(c_charge, c_discharge, taps, ich, idis, code):

@@ -8,7 +8,7 @@ import numpy as np
 
 GUARD = 40e-9
 SPAN = 200e-9
-SETTLE_POINTS = 2
+SETTLE_POINTS = 4
 MIN_POINTS = 3
 
 

@@ -85,7 +85,7 @@ def test_bad_file_fails(case):
 def test_two_settled_points_fail():
     print("too short a window")
     time, tri = triangle(periods=12)
-    keep = time < 2.6e-6
+    keep = time < 3.6e-6
     with pytest.raises(SystemExit):
         spike.spike_mv(time[keep], tri[keep])
 

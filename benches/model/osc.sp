@@ -4,7 +4,7 @@
 * extracted blocks bring their coupling capacitors
 .option klu
 
-* The driver sets the code bits and tstop, which holds at least three rising edges.
+* The driver sets the code bits and tstop, which holds at least four rising edges.
 .include $ROOT/circuits/busro.sp
 
 * Supplies ramp in 0.2 us, then stay steady
@@ -44,10 +44,12 @@ save v(clk)
 let half = vsupply/2
 tran 1n $&tend 0 20n
 
-* One settled period, the first full one after the start-up period
-meas tran t_second when v(clk)=$&half rise=2 from=0.3u
+* One settled period, from the 3rd rising edge
+* The period from the 2nd is still 0.3 to 0.5 % off while the ladder taps and the
+* reference settle after enable.
 meas tran t_third when v(clk)=$&half rise=3 from=0.3u
-let period = t_third - t_second
+meas tran t_fourth when v(clk)=$&half rise=4 from=0.3u
+let period = t_fourth - t_third
 echo "period_s = $&period"
 .endc
 .end
