@@ -278,25 +278,93 @@ Ladder span under mismatch
   instead of 1.10 us.
 
 Comparator offsets under mismatch
-  The drawn comp_h and comp_l miss their offset rows over 20 mismatch samples at tt:
-  comp_h -8.1 to 17.9 mV (sigma 5.9 mV) and comp_l -18.9 to 14.7 mV (sigma 10.2 mV),
-  against 10 mV (``signoff run`` of each block's configuration in the CI run of 61e6b81,
-  with the same spread on the schematics in ``signoff sim --schematic``). Cause: the first cut sized comp_h's pair for 3 mV of sigma per device, not
-  per pair, and left the loads small to keep a and b fast; comp_l's offset comes mostly
-  from its 0.4u/0.6u diode loads (7.4 mV each) and 0.3u/0.8u cross pair (4.3 mV each).
-  Not fixed yet: larger pairs and loads add capacitance on a and b, where tau already misses
-  its budget (signoff/pending).
+  The first drawn comp_h and comp_l missed their offset rows over 20 mismatch samples at
+  tt: comp_h -8.1 to 17.9 mV (sigma 5.9 mV) and comp_l -18.9 to 14.7 mV (sigma 10.2 mV),
+  against 10 mV (CI run of 61e6b81). Cause: comp_h's 6u/1u pair gave 4 mV of sigma as a
+  pair, and in both comparators the small diode loads, cross pairs and gain-stage mirrors
+  added as much again, because the pairs ran in strong inversion and the loads' mismatch
+  reached the input multiplied by gm_load/gm_in. comp_h's output mirror also rested on a
+  width ratio that moved with the corner, so its nominal offset was 4.35 mV at ss_hot.
+  Fix: pairs near weak inversion (comp_h 18u/1u, comp_l 28u/0.6u), loads of more area at a
+  low gm/ID (comp_l's in series halves), the gain-stage mirrors built from copies of their
+  diode's unit, and pairs and loads drawn common-centroid with dummies. The comparators
+  now give -7.3 to 8.7 mV (sigma 3.1 to 3.2 mV) and -4.9 to 6.9 mV (sigma 2.5 to 2.6 mV)
+  over 20 samples at each of the four corners (``signoff
+  sim signoff/busro_comp_h.toml comp_h_offset --corner CORNER --samples 20``, and comp_l
+  alike). Ten sizings of comp_h were run on the schematic on the way, among them a 24u
+  pair with unit mirrors (3.6 mV sigma, td_h 5.65 ns) and narrower loads (3.0 to 3.5 mV),
+  and eleven of comp_l, among them longer loads alone (3.3 mV, but td_l 9.89 ns at tt).
+
+Kickback of the wider comparator pairs
+  With the wider pairs the turnover spike grew from 3.49 to 5.53 mV at tt and from 3.96 to
+  6.28 mV at ff_cold, over the stretch row's 5 mV, and td_h at code 24 from 5.98 to
+  7.98 ns at tt (comp bench). Cause: the overlap and drain capacitance of the tri-side
+  device. When the preamp node a swings at a trip, its gate-drain capacitance pulls
+  charge from tri, about 0.16 mV of spike for every um2 of each comp_h pair device at
+  L = 1 um, and the same capacitance on a and b slows the preamp. Attempts: a 13u comp_h
+  pair (4.62 mV, but 4.05 mV of offset sigma), a 9u/2u pair (5.22 mV, 4.26 mV sigma),
+  neutralizing capacitors from tri to b and vh to a (5.66 against 6.99 mV on the
+  schematic, td_h 7.60 ns), and a 24u comp_l pair (3.80 mV at tt and 4.76 mV at ff_cold
+  at the bottom turning point, with more offset and 80.0 uA at ff_cold, 3.3 V and 27 C).
+  Not fixed: the offset rows come first, and a cascode on the pair has about 0.4 V of
+  room between tail and load at ss_cold. The spike stands in signoff/pending.
+
+Frequency after the comparators grew
+  With both comparators' wider pairs on tri, the osc bench read 0.942 MHz at tt at the
+  reset code instead of 0.960 MHz, and f(0) at ss_hot fell to 1.012 MHz, under the
+  design check's 1.02 MHz (trim bench at ss_hot in a scratch run). Cause: about 40 fF of
+  gate and overlap capacitance added to tri, 2 % of it, with 2 ns more of td_h. Fix: the
+  integrator shrinks from 35.5 to 35.1 um a side, which gives 0.962 MHz at tt and f(0) of
+  1.034 MHz at ss_hot.
 
 Reference offset under mismatch
-  The drawn reference gives V(rtop) - vmid of -9.0 to 9.3 mV over 20 mismatch samples at
-  tt, against 2 mV (CI run of 61e6b81), and the schematic 4.0 mV of sigma in ``signoff sim
-  --schematic``. Cause: the first cut sized the
-  3u/15u pair for about 1.5 mV, but the 2.5u/2u load mirror contributes most of the
-  offset. Scratch copies of the schematic gave 3.9 mV of sigma with the pair four times
-  larger, 1.6 mV with a 10u/8u mirror and 1.1 mV with both. Not fixed yet: a larger mirror
-  loads the OTA's output, and the loop's phase margin must be checked again at code 63
-  (signoff/pending).
+  The first drawn reference gave V(rtop) - vmid of -9.0 to 9.3 mV over 20 mismatch
+  samples at tt, against 2 mV (CI run of 61e6b81). Cause: the 2.5u/2u load mirror ran at
+  a higher gm/ID than the 3u/15u pair, which sat in strong inversion, so the mirror's
+  threshold mismatch reached the input multiplied by about 1.4. Fix: a 60u/6u pair at a
+  gm/ID near 25 (360 um2 a device), a 7u/5.6u mirror at MP0's current density, so that pg
+  still sits where MP0 needs it, and the compensation resized for the pair's gate
+  capacitance on rtop and its higher gm (cap_cmim 24.7 um, rppd Rz 230 um). The offset is
+  now -1.11 to 1.24 mV (sigma 0.61 to 0.68 mV) over 20 samples at each of the four corners (``signoff sim
+  signoff/busro_reference.toml ref_offset --corner CORNER --samples 20``), and the loop's
+  phase margin at least 61.0 degrees (ff_cold, code 0). The first sizings of this kind (a
+  100u/8u or 160u/5u pair with a 10u/8u or larger mirror) left -1.8 to 26 degrees at
+  ff_cold, because the pair's gm raised the crossover and the mirror's gate pole formed a
+  doublet. A tail of I/16 with a larger Miller capacitor held the margin but slowed the
+  start so far that the osc bench read 0.815 MHz at tt, and slew-boost legs and
+  precharge switches on the Miller capacitor overshot or chattered.
 
+Tail units of the reference drawn apart from the schematic
+  The extracted reference gave 54.9 degrees of phase margin at ff_cold, under the loop_pm
+  row's 55, while its schematic gave 65.6. Cause: the schematic held the tail and the
+  start-up sink as single 4u/1u devices, and the layout draws each as two 2u/1u units,
+  which carry about a fifth more at this length. The weak-inversion pair's gm follows the
+  tail, so the crossover rose. Fix: the schematic lists the two units as drawn, and the
+  tail bias copy is 2.2u instead of 2.5u, which sets the tail to I/9.
+
+Periods measured while the taps and the reference settle
+  The osc, trim, supply and temp benches and the model's transistor runs measured the
+  period from the 2nd to the 3rd rising edge after enable. With the wider ladder and the
+  slower-slewing reference, that period is still 0.29 % off at tt, -0.47 % at ss_hot,
+  0.53 % at ss_cold and 0.47 % at ff_cold, and its duty 50.21, 49.79, 50.41 and 50.34 %,
+  against a settled duty of 50.02 to 50.04 %. The period from the 3rd rising edge is
+  within 0.03 % of the 12th at every corner (scratch runs of the osc deck to 20 us, not
+  kept). At ss_cold the 2nd top turning point also bent by 12.5 mV while vh was still
+  falling, which the spike measurement read as a spike. Fix: every one of these benches
+  measures from the 3rd to the 4th rising edge and runs one period longer (osc to 12 us,
+  trim to 6.2 us and 7.8 us at code 63, supply to 6.2 us, temp to 6.2 us at code 24 and
+  5.4 us near 1 MHz), and the spike measurement skips four turning points.
+
+Trim bench stop with both new comparators
+  The trim bench at ss_hot stopped with "timestep too small" at node vdd at 4.97 us, in
+  the code-0 run, at a comp_l trip, with both redesigned comparators in place and the
+  earlier windows (``signoff sim signoff/busro.toml trim --corner ss_hot`` before the
+  window change). Each comparator alone ran through, and so did the same deck with gear
+  steps, with a 10 ns step limit, without KLU, or with comp_l's schematic instead of its
+  extraction. After the window change the bench runs through at every corner. The stop is
+  another case of comparator_trips in signoff/pending.
+
+Slow transients with the extracted blocks
 Slow transients with the extracted blocks
   With ladder, trim_res and the core extracted, the osc bench at tt took 57 s of CPU
   against 31 s with those blocks as schematics. Cause: trim_res's extraction joins its
