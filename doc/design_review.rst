@@ -225,7 +225,9 @@ covers each now. Their figures are from the runs that the entries name.
      - the CI runs of b97b09c and d11bc89 on clean clones limited to two cores: 89.6 and
        99.5 CPU-minutes for the same work; with the six more drawn blocks, their six
        configurations and KLU in the transient and model decks, the CI runs of 8ffb6f8
-       and 61e6b81 took 83.1 and 80.1 CPU-minutes (doc/cpu_times.rst)
+       and 61e6b81 took 83.1 and 80.1 CPU-minutes; with the redesigned reference and
+       comparators and the longer oscillator windows, the CI of 7921c09 on four cores took
+       159.1 CPU-minutes, over the budget (signoff/pending, ci_cpu; doc/cpu_times.rst)
    * - E5
      - CI failed on a machine of two cores
      - high

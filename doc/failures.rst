@@ -288,10 +288,10 @@ Comparator offsets under mismatch
   Fix: pairs near weak inversion (comp_h 18u/1u, comp_l 28u/0.6u), loads of more area at a
   low gm/ID (comp_l's in series halves), the gain-stage mirrors built from copies of their
   diode's unit, and pairs and loads drawn common-centroid with dummies. The comparators
-  now give -7.3 to 8.7 mV (sigma 3.1 to 3.2 mV) and -4.9 to 6.9 mV (sigma 2.5 to 2.6 mV)
-  over 20 samples at each of the four corners (``signoff
-  sim signoff/busro_comp_h.toml comp_h_offset --corner CORNER --samples 20``, and comp_l
-  alike). Ten sizings of comp_h were run on the schematic on the way, among them a 24u
+  now give -6.70 to 6.90 mV and -5.90 to 4.90 mV over 20 samples at each of the four
+  corners (CI run of 7921c09), and 3.1 to 3.2 mV and 2.5 to 2.6 mV of sigma at each
+  corner in ``signoff sim signoff/busro_comp_h.toml comp_h_offset --corner CORNER
+  --samples 20`` (and comp_l alike). Ten sizings of comp_h were run on the schematic on the way, among them a 24u
   pair with unit mirrors (3.6 mV sigma, td_h 5.65 ns) and narrower loads (3.0 to 3.5 mV),
   and eleven of comp_l, among them longer loads alone (3.3 mV, but td_l 9.89 ns at tt).
 
@@ -325,8 +325,9 @@ Reference offset under mismatch
   gm/ID near 25 (360 um2 a device), a 7u/5.6u mirror at MP0's current density, so that pg
   still sits where MP0 needs it, and the compensation resized for the pair's gate
   capacitance on rtop and its higher gm (cap_cmim 24.7 um, rppd Rz 230 um). The offset is
-  now -1.11 to 1.24 mV (sigma 0.61 to 0.68 mV) over 20 samples at each of the four corners (``signoff sim
-  signoff/busro_reference.toml ref_offset --corner CORNER --samples 20``), and the loop's
+  now -1.21 to 1.23 mV over 20 samples at each of the four corners (CI run of 7921c09),
+  with 0.61 to 0.68 mV of sigma at each corner in ``signoff sim
+  signoff/busro_reference.toml ref_offset --corner CORNER --samples 20``, and the loop's
   phase margin at least 61.0 degrees (ff_cold, code 0). The first sizings of this kind (a
   100u/8u or 160u/5u pair with a 10u/8u or larger mirror) left -1.8 to 26 degrees at
   ff_cold, because the pair's gm raised the crossover and the mirror's gate pole formed a
@@ -363,6 +364,16 @@ Trim bench stop with both new comparators
   steps, with a 10 ns step limit, without KLU, or with comp_l's schematic instead of its
   extraction. After the window change the bench runs through at every corner. The stop is
   another case of comparator_trips in signoff/pending.
+
+Transient operating point in the jitter bench
+  With the redesigned reference and comparators, the jitter bench's first operating point
+  at tt met a singular matrix in trim_res's extracted units, gmin and source stepping
+  failed, and ngspice fell back to a transient operating point without a word in any
+  figure (``make bench-times`` on the working tree of c4395f6). Cause: the bench started
+  from 0 V without the nodeset that the other DC benches carry. Fix: the reference nodeset,
+  1000 iterations a step and ``optran 1 1 1 0 1n 0``, so that a point that does not solve
+  aborts the run. The figures stayed the same (246.97 ps at tt), and the trip sweeps take
+  100 uV steps instead of 50 uV with the same result.
 
 Slow transients with the extracted blocks
 Slow transients with the extracted blocks

@@ -20,62 +20,63 @@ still while the steering switches change over.
 ## Results
 
 The figures below come from the whole sign-off run in `.ci/run` on a clean clone of
-commit 61e6b81, limited to two cores: SIGNOFF PASS for signoff/busro.toml (25 of 25 rows
-met, its planted fault caught), SIGNOFF PASS for the configurations of core, ladder,
-trim_res and buffer, and SIGNOFF OPEN for reference, comp_h and comp_l, whose offset rows
-stand in signoff/pending. Every transistor figure marked extracted simulates the seven
-drawn blocks (core, ladder, trim_res, reference, comp_h, comp_l and buffer) from their
-layouts, extracted with capacitance only, and bias, latch, driver, level_up and
-level_down from their schematics with estimated wire loads. Corners are those of
-signoff/busro.limits.toml: ss_hot and ss_cold at 2.7 V with wcs passives, ff_cold at
-3.6 V with bcs passives. The user guide, with the trim procedure and the plots, is
-[doc/datasheet.md](doc/datasheet.md).
+commit 7921c09, limited to four cores: SIGNOFF PASS for signoff/busro.toml (25 of 25 rows
+met, its planted fault caught) and for the configurations of all seven drawn blocks.
+Every transistor figure marked extracted simulates the seven drawn blocks (core, ladder,
+trim_res, reference, comp_h, comp_l and buffer) from their layouts, extracted with
+capacitance only, and bias, latch, driver, level_up and level_down from their schematics
+with estimated wire loads. Corners are those of signoff/busro.limits.toml: ss_hot and
+ss_cold at 2.7 V with wcs passives, ff_cold at 3.6 V with bcs passives. The user guide,
+with the trim procedure and the plots, is [doc/datasheet.md](doc/datasheet.md).
 
 | figure (bench) | limit | source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| f after a supply ramp, code 24, MHz (ramp) | 0.75 to 1.25 | extracted | 0.960 | 0.780 | 0.785 | 1.197 |
-| f after a slow supply ramp, code 24, MHz (slowramp) | 0.75 to 1.25 | extracted | 0.960 | 0.780 | 0.785 | 1.197 |
+| f after a supply ramp, code 24, MHz (ramp) | 0.75 to 1.25 | extracted | 0.962 | 0.782 | 0.788 | 1.197 |
+| f after a slow supply ramp, code 24, MHz (slowramp) | 0.75 to 1.25 | extracted | 0.962 | 0.783 | 0.789 | 1.198 |
 | clk swing into 1 pF, % of VDD (ramp) | at least 90 | extracted | 100.5 | 100.5 | 100.6 | 100.4 |
-| f after calibration, MHz (model) | 0.99 to 1.01 | model | 1.0013 | 1.0049 | 0.9943 | 1.0026 |
-| calibrated code (model) |  | model | 20 | 2 | 3 | 43 |
+| f after calibration, MHz (model) | 0.99 to 1.01 | model | 1.0030 | 0.9949 | 0.9983 | 1.0037 |
+| calibrated code (model) |  | model | 20 | 3 | 3 | 43 |
 | calibration fail flag (model) |  | model | 0 | 0 | 0 | 0 |
-| f at the calibrated code, MHz (model) | 0.99 to 1.01 | extracted | 1.0013 | 1.0042 | 0.9924 | 1.0027 |
-| model period error, codes 0, 32, 63, % (model) | at most 1 | model, extracted | 0.062 | 0.075 | 0.224 | 0.072 |
-| trim range above f(24), code 0, % (trim) | at least 25 | extracted | 32.3 | 32.2 | 31.4 | 32.6 |
-| trim range below f(24), code 63, % (trim) | at least 25 | extracted | 28.4 | 28.3 | 27.9 | 28.5 |
-| f(0), design check, MHz (trim) | above 1.02 | extracted | 1.271 | 1.031 | 1.032 | 1.588 |
-| f change from 2.7 to 3.6 V, code 24, % (supply) | at most 1.5 | extracted | 1.15 | 1.19 | 1.06 | 1.15 |
+| f at the calibrated code, MHz (model) | 0.99 to 1.01 | extracted | 1.0025 | 0.9942 | 0.9967 | 1.0032 |
+| model period error, codes 0, 32, 63, % (model) | at most 1 | model, extracted | 0.093 | 0.071 | 0.175 | 0.108 |
+| trim range above f(24), code 0, % (trim) | at least 25 | extracted | 32.3 | 32.1 | 31.4 | 32.5 |
+| trim range below f(24), code 63, % (trim) | at least 25 | extracted | 28.3 | 28.2 | 27.9 | 28.4 |
+| f(0), design check, MHz (trim) | above 1.02 | extracted | 1.272 | 1.034 | 1.036 | 1.587 |
+| f change from 2.7 to 3.6 V, code 24, % (supply) | at most 1.5 | extracted | 1.14 | 1.18 | 1.04 | 1.11 |
 | code trimmed at 27 C (temp) |  | extracted | 20 | 3 | 3 | 43 |
-| f at that code, 27 C, MHz (temp) |  | extracted | 1.001 | 0.996 | 0.996 | 0.999 |
-| drift from -40 to 105 C at that code, % (temp) | at most 3 | extracted | 0.73 | 0.40 | 0.40 | 1.01 |
-| duty cycle, code 24, % (osc) | 48 to 52 | extracted | 50.07 | 50.04 | 50.11 | 50.09 |
-| first full period after enable, us (osc) | at most 10 | extracted | 1.71 | 2.25 | 2.09 | 1.31 |
-| supply current at the corner, uA (osc) |  | extracted | 66.8 | 46.9 | 45.1 | 87.6 |
-| supply current at 3.3 V, 27 C, uA (osc) | at most 125, stretch 80 | extracted | 66.8 | 58.0 | 58.0 | 78.8 |
-| supply current with en low, uA (osc) |  | extracted | 0.37 | 0.13 | 0.25 | 0.58 |
-| turnover spike on tri, mV (osc) | stretch 5 | extracted | 3.49 | 2.75 | 2.61 | 3.96 |
-| OTA loop phase margin, codes 0 and 63, deg (loop) | at least 55 | extracted | 76.8 | 78.6 | 79.1 | 74.8 |
+| f at that code, 27 C, MHz (temp) |  | extracted | 1.002 | 0.998 | 0.998 | 0.998 |
+| drift from -40 to 105 C at that code, % (temp) | at most 3 | extracted | 0.74 | 0.42 | 0.42 | 1.03 |
+| duty cycle, code 24, % (osc) | 48 to 52 | extracted | 50.05 | 50.04 | 50.04 | 50.06 |
+| first full period after enable, us (osc) | at most 10 | extracted | 1.88 | 2.80 | 2.41 | 1.32 |
+| supply current at the corner, uA (osc) |  | extracted | 67.8 | 47.8 | 45.5 | 88.6 |
+| supply current at 3.3 V, 27 C, uA (osc) | at most 125, stretch 80 | extracted | 67.8 | 58.8 | 58.8 | 80.04 |
+| supply current with en low, uA (osc) |  | extracted | 0.36 | 0.16 | 0.30 | 0.56 |
+| turnover spike on tri, mV (osc) | stretch 5 | extracted | 5.53 | 4.09 | 4.22 | 6.28 |
+| OTA loop phase margin, codes 0 and 63, deg (loop) | at least 55 | extracted | 71.6 | 74.3 | 76.1 | 61.0 |
 | buffer loop phase margin, deg (bufloop) | at least 55 | extracted | 70.4 | 71.7 | 67.7 | 69.4 |
-| rtop error after ramps and enable, % (refstart) | at most 2 | extracted | 0.031 | 0.050 | 0.018 | 0.023 |
+| rtop error after ramps and enable, % (refstart) | at most 2 | extracted | 0.031 | 0.050 | 0.019 | 0.024 |
 | level_up trip over 20 mismatch samples, highest, V (levelup) | at most 0.98 | schematic | 0.842 | 0.816 | 0.930 | 0.845 |
 | level_up trip over 20 mismatch samples, lowest, V (levelup) | at least 0.6 | schematic | 0.801 | 0.727 | 0.846 | 0.824 |
-| period jitter, estimate from .noise, ps (jitter) | stretch, no limit | extracted | 288 | 433 | 382 | 207 |
+| period jitter, estimate from .noise, ps (jitter) | stretch, no limit | extracted | 247 | 359 | 320 | 182 |
 
-Over the 20 fixed-seed mismatch samples at tt the duty cycle stays between 49.47 and
-50.59 %. Rows core_trip (level_up, 20 samples at every corner) and slow_start (slowramp
-bench) are the project's own. The extracted blocks are lighter than their estimated wire
-loads were: td_h + td_l at code 24 in the model's corner tables fell from 20.0 to 18.1 ns
-at tt and from 30.7 to 28.0 ns at ss_hot, and the supply change from 1.18 to 1.30 % to
-1.06 to 1.19 % over the corners. The model's period error at ss_cold rose from 0.06 to
-0.22 %, and the calibrated frequency there is 0.9924 MHz on the transistors.
+Over the 20 fixed-seed mismatch samples at tt the duty cycle stays between 49.55 and
+50.74 %. Rows core_trip (level_up, 20 samples at every corner) and slow_start (slowramp
+bench) are the project's own. Two stretch rows are missed: the turnover spike at tt and
+ff_cold and the supply current at 3.3 V and 27 C at the ff process, by 0.04 uA. Both
+follow from the comparators' wider input pairs, which their offset rows need, and both
+stand in signoff/pending. The same pairs raised td_h + td_l at code 24 in the model
+bench from 18.1 to 20.8 ns at tt and from 28.0 to 30.8 ns at ss_hot, and added about
+40 fF to tri, which the integrator gave back (35.1 instead of 35.5 um a side). The
+oscillator benches now measure the period from the 3rd rising edge after enable, so the
+supply change (1.04 to 1.18 %) and the model's period error (0.07 to 0.18 %) are taken on
+settled periods.
 
 `.ci/run` signs off each configuration with one sign-off job for each core, one after the
-other, and then runs the tests. On a clean clone of 61e6b81 limited to two cores
-(`taskset -c 0,1`, an empty HOME) it passed in 40 min 44 s of wall time, within CI's 120
-minutes, with 4761 s of user and 45 s of system time (80.1 CPU-minutes, against the
-budget of 100). The spec check of signoff/busro.toml took 2284 s and its fault 22 s; the
-seven block configurations took 8 to 30 s of spec check each (doc/cpu_times.rst). The
-run of 8ffb6f8, whose osc bench enabled at 3 us, took 83.1 CPU-minutes.
+other, and then runs the tests. On a clean clone of 7921c09 limited to four cores
+(`taskset -c 0-3`, an empty HOME) it passed in 42 min 35 s of wall time, with 9489 s of
+user and 59 s of system time: 159.1 CPU-minutes, over the budget of 100 (signoff/pending,
+ci_cpu). The spec check of signoff/busro.toml took 2319 s and its fault 32 s; the seven
+block configurations took 3 to 37 s of spec check each (doc/cpu_times.rst).
 
 The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
 27 C, and the temp bench gives the same figures at both slow corners because it sets the
@@ -107,19 +108,20 @@ figures come from `signoff run` of each configuration at the commit of the resul
 
 | block | devices (LVS) | area, um2 | wiring, fF | DRC | LVS | own row | figure | limit |
 |---|---|---|---|---|---|---|---|---|
-| core | 50 | 4220 | 131 | clean | match | duty from its branch currents, % | 49.915 to 49.958 | 48 to 52 |
-| ladder | 8 | 21016 | 1409 | clean | match | (vh - vl)/VDD over 20 samples, % | 49.959 to 50.041 | 49.9 to 50.1 |
+| core | 50 | 4196 | 132 | clean | match | duty from its branch currents, % | 49.915 to 49.958 | 48 to 52 |
+| ladder | 8 | 21016 | 1409 | clean | match | (vh - vl)/VDD, 20 samples a corner, % | 49.950 to 50.047 | 49.9 to 50.1 |
 | trim_res | 90 | 8439 | 338 | clean | match | temperature coefficient of R(24), ppm/K | -16.2 to 27.1 | -48 to 48 |
-| reference | 25 | 3261 | 143 | clean | match | V(rtop) - vmid over 20 samples, mV | -9.0 to 9.3 | -2 to 2, not met |
-| comp_h | 26 | 664 | 47 | clean | match | input offset over 20 samples, mV | -8.1 to 17.9 | -10 to 10, not met |
-| comp_l | 26 | 803 | 54 | clean | match | input offset over 20 samples, mV | -18.9 to 14.7 | -10 to 10, not met |
-| buffer | 22 | 2291 | 74 | clean | match | dummy - vmid over 20 samples, mV | -7.5 to 15.8 | -20 to 20 |
+| reference | 27 | 6925 | 263 | clean | match | V(rtop) - vmid, 20 samples a corner, mV | -1.21 to 1.23 | -2 to 2 |
+| comp_h | 40 | 1199 | 61 | clean | match | input offset, 20 samples a corner, mV | -6.70 to 6.90 | -10 to 10 |
+| comp_l | 31 | 1299 | 78 | clean | match | input offset, 20 samples a corner, mV | -5.90 to 4.90 | -10 to 10 |
+| buffer | 22 | 2291 | 74 | clean | match | dummy - vmid, 20 samples a corner, mV | -6.61 to 14.39 | -20 to 20 |
 
-The mismatch samples run at tt, and each row's nominal figure at all four corners. The
-ladder's wiring figure is mostly the poly body of its 32 rhigh strips, which Magic puts on
-floating nodes. The three rows that miss are listed in signoff/pending with their causes:
-the reference's load mirror and the comparators' pairs and loads need more area, which
-loads nodes where the loop's phase margin and tau are at stake.
+The mismatch rows take 20 samples at each of the four corners, 80 in all. The ladder's
+wiring figure is mostly the poly body of its 32 rhigh strips, which Magic puts on floating
+nodes. The reference's OTA pair is 60u/6u in weak inversion with a 7u/5.6u load mirror at
+MP0's current density, and the comparators' pairs are 18u/1u (comp_h) and 28u/0.6u
+(comp_l) with loads of low gm/ID, all drawn common-centroid with dummies.
+doc/failures.rst gives the sizes that were tried on the way.
 
 ![clk and tri at tt](doc/osc_tt.png)
 
@@ -127,8 +129,8 @@ loads nodes where the loop's phase margin and tau are at stake.
 
 The other six layouts are plotted in doc/BLOCK_layout.png.
 
-The first plot is drawn by scripts/plot_osc.py from the osc bench at tt
-(`signoff sim signoff/busro.toml osc --corner tt --samples 0`), the second by
+The first plot is drawn by scripts/plot_osc.py from the osc bench at tt in the CI run of
+7921c09 (`make main` draws the same from `signoff sim`), the second by
 scripts/plot_layout.py (`make layout-plot`). doc/turn_tt.png shows one top turning point
 of tri before and after the steering pairs moved to the mirror drains
 (scripts/plot_turn.py). What is not met stands in signoff/pending. The design review is
@@ -191,10 +193,9 @@ signed off.
   whole chip. With them the deck reports 14 density errors.
 - The model bench compares the model with the transistors at codes 0, 32 and 63 and at
   the calibrated code only, not at all 64 codes.
-- `make bench-times` was run at commit dfdd11b, before the 20 ns step limit, and its flow
-  run stopped there under make's job flags (flow/run.sh now clears them). The
-  bench-by-bench table of doc/cpu_times.rst is from that run, with single benches timed
-  again after the change.
+- `make bench-times` was last run on the working tree of commit c4395f6, six runs at a
+  time, before the reference's tail nodeset and the jitter bench's nodeset went in
+  (doc/cpu_times.rst).
 - The planted faults trim_bits_crossed and miller_cap_decimal change the schematics of
   trim_res and reference. Both blocks are drawn now, so the benches simulate their
   layouts and a slip in the schematic reaches no figure. Both faults therefore moved from
@@ -207,15 +208,19 @@ signed off.
   the model's block runs. Where a deck starts at full supply, a nodeset on the reference
   and bias lines lets KLU find the operating point (doc/failures.rst). jitter and loop
   keep the default solver, jitter because KLU breaks .noise.
-- The block rows' mismatch samples run at tt only, as the osc bench's duty row does, and
-  each row's nominal figure at all four corners. The ladder's samples were also run at
-  the other three corners once (49.950 to 50.047 %).
+- The block rows' 20 mismatch samples run at each of the four corners, while the osc
+  bench's duty row, which the lock sets, samples at tt only.
 - trtol=1 stays in the sign-off options, because without it the comparators' trips stop
   the transient benches, the osc bench at tt and every transient bench at ff_cold even
   with 20 pF of decoupling on VDD (signoff/pending, comparator_trips).
 - The corner crossings of doc/crossings.rst were not run again after the wire loads, the
-  stronger level_up and the six newly drawn blocks, except the ramp bench at the new
-  crossing ff_hot_2v7_bcs before the blocks were drawn.
-- The comparators' tau and the offsets of the reference and both comparators miss their
-  budgets (signoff/pending). Their pairs and loads must grow, which loads the nodes that
-  set tau and the reference loop's phase margin, so no resize went in.
+  stronger level_up, the six newly drawn blocks and the redesigned reference and
+  comparators, except the ramp bench at the new crossing ff_hot_2v7_bcs before the
+  blocks were drawn.
+- The comparators' tau misses its budget, and two stretch rows that were met before are
+  missed since the comparators' pairs grew for their offset rows: the turnover spike
+  (5.53 mV at tt, 6.28 mV at ff_cold) and the supply current at 3.3 V and 27 C at the ff
+  process (80.04 uA). All three stand in signoff/pending with their causes.
+- The oscillator benches measure the period from the 3rd rising edge after enable,
+  because the one from the 2nd is still 0.3 to 0.5 % off while the ladder taps and the
+  reference settle. doc/failures.rst has the runs.

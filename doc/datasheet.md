@@ -7,7 +7,7 @@ VDD = 2.7 to 3.6 V on sg13_hv MOS, the calibration logic busro_cal from VDD_CORE
 1.32 V on the kit's standard cells, both from -40 to 105 C.
 
 A reference forces VDD/2 across a trimmed resistor R. Cascode mirrors copy the current
-I = VDD/(2R) into a charge and a discharge branch on a 1.89 pF cap_cmim integrator (tri),
+I = VDD/(2R) into a charge and a discharge branch on a 1.85 pF cap_cmim integrator (tri),
 and two comparators turn the triangle at VL = VDD/4 and VH = 3VDD/4. Each half period is
 then RC plus the turning delays, so VDD cancels to first order. Each branch is steered
 between tri and a dummy node held at VDD/2 by a complementary pair of switches, so the
@@ -19,7 +19,7 @@ mirrors' drains never open and the triangle turns with a step of a few millivolt
              +-- ladder* --------------- vh, vmid, vl
  VDD --------+-- reference* -- trim_res*  R(code), code from trim[5:0] via level_up
              +-- bias ------------------ cascode and tail biases
-             +-- core* ----------------- tri (1.89 pF), dummy
+             +-- core* ----------------- tri (1.85 pF), dummy
              |     buffer* ------------- dummy held at vmid
              +-- comp_h* (tri > vh) -+
              +-- comp_l* (tri < vl) -+-- latch -- driver ------ clk (VDD level)
@@ -64,7 +64,7 @@ The calibration logic, busro_cal, in the core domain:
 Minimum, typical and maximum are taken over the four corners of the sign-off: tt (3.3 V,
 27 C), ss_hot (ss, wcs passives, 2.7 V, 105 C), ss_cold (ss, wcs, 2.7 V, -40 C) and
 ff_cold (ff, bcs, 3.6 V, -40 C). Typical is tt. Every figure comes from the whole
-sign-off run in `.ci/run` on a clean clone of commit 61e6b81 (SIGNOFF PASS for
+sign-off run in `.ci/run` on a clean clone of commit 7921c09 (SIGNOFF PASS for
 signoff/busro.toml), from the bench named in the last column, except the calibration time
 and the two trim steps, which are from the run of commit 899a5d1 before the wire loads,
 and the supply change at codes 0 and 63, which is from `make supply-codes` at b97b09c,
@@ -75,34 +75,34 @@ from the routed calibration logic.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Frequency after calibration | | 0.9943 | 1.0013 | 1.0049 | MHz | model | model |
-| Frequency at the calibrated code | | 0.9924 | 1.0013 | 1.0042 | MHz | extracted | model |
-| Calibrated code | | 2 | 20 | 43 | | model | model |
+| Frequency after calibration | | 0.9949 | 1.0030 | 1.0037 | MHz | model | model |
+| Frequency at the calibrated code | | 0.9942 | 1.0025 | 1.0032 | MHz | extracted | model |
+| Calibrated code | | 3 | 20 | 43 | | model | model |
 | Calibration time | reset release to done | 4.67 | 4.67 | 4.70 | ms | model | model |
-| Model period error | codes 0, 32 and 63, worst | 0.062 | 0.062 | 0.224 | % | model against extracted | model |
+| Model period error | codes 0, 32 and 63, worst | 0.071 | 0.093 | 0.175 | % | model against extracted | model |
 | Model period error | calibrated code | 0.005 | 0.005 | 0.189 | % | model against extracted | model |
-| Untrimmed frequency | code 24 | 0.780 | 0.960 | 1.197 | MHz | extracted | ramp, trim |
-| Frequency at code 0 | | 1.031 | 1.271 | 1.588 | MHz | extracted | trim |
-| Frequency at code 63 | | 0.559 | 0.688 | 0.856 | MHz | extracted | trim |
-| Trim range above code 24 | code 0 | 31.4 | 32.3 | 32.6 | % | extracted | trim |
-| Trim range below code 24 | code 63 | 27.9 | 28.4 | 28.5 | % | extracted | trim |
+| Untrimmed frequency | code 24 | 0.782 | 0.962 | 1.198 | MHz | extracted | ramp, trim |
+| Frequency at code 0 | | 1.034 | 1.272 | 1.587 | MHz | extracted | trim |
+| Frequency at code 63 | | 0.562 | 0.689 | 0.857 | MHz | extracted | trim |
+| Trim range above code 24 | code 0 | 31.4 | 32.3 | 32.5 | % | extracted | trim |
+| Trim range below code 24 | code 63 | 27.9 | 28.3 | 28.4 | % | extracted | trim |
 | Trim step | code 0 to 1 | 1.30 | 1.33 | 1.35 | % | model | model |
 | Trim step | code 62 to 63 | 0.71 | 0.72 | 0.73 | % | model | model |
-| Frequency change with VDD | 2.7 to 3.6 V, code 24 | 1.06 | 1.15 | 1.19 | % | extracted | supply |
+| Frequency change with VDD | 2.7 to 3.6 V, code 24 | 1.04 | 1.14 | 1.18 | % | extracted | supply |
 | Frequency change with VDD | 2.7 to 3.6 V, code 0 | 1.28 | 1.41 | 1.46 | % | extracted core, estimated loads | supply-codes |
 | Frequency change with VDD | 2.7 to 3.6 V, code 63 | 1.08 | 1.14 | 1.19 | % | extracted core, estimated loads | supply-codes |
-| Frequency drift | -40 to 105 C against 27 C, at the code trimmed at 27 C | 0.40 | 0.73 | 1.01 | % | extracted | temp |
-| Duty cycle | code 24 | 50.04 | 50.07 | 50.11 | % | extracted | osc |
+| Frequency drift | -40 to 105 C against 27 C, at the code trimmed at 27 C | 0.42 | 0.74 | 1.03 | % | extracted | temp |
+| Duty cycle | code 24 | 50.04 | 50.05 | 50.06 | % | extracted | osc |
 | level_up trip | core supply at which a high input first passes, 20 mismatch samples | 0.727 | | 0.930 | V | schematic | levelup |
-| Duty cycle | 20 mismatch samples at tt | 49.47 | | 50.59 | % | extracted | osc |
-| First full period after enable | | 1.31 | 1.71 | 2.25 | us | extracted | osc |
+| Duty cycle | 20 mismatch samples at tt | 49.55 | | 50.74 | % | extracted | osc |
+| First full period after enable | | 1.32 | 1.88 | 2.80 | us | extracted | osc |
 | Clock swing into 1 pF | share of VDD | 100.4 | 100.5 | 100.6 | % | extracted | ramp |
-| Supply current, running | at the corner | 45.1 | 66.8 | 87.6 | uA | extracted | osc |
-| Supply current, running | 3.3 V and 27 C | 58.0 | 66.8 | 78.8 | uA | extracted | osc |
-| Supply current, en low | 5.5 us after the supply ramp | 0.13 | 0.37 | 0.58 | uA | extracted | osc |
-| Turnover step on tri | | 2.61 | 3.49 | 3.96 | mV | extracted | osc |
-| Reference loop phase margin | codes 0 and 63 | 74.8 | 76.8 | 79.1 | deg | extracted | loop |
-| Period jitter, rms | estimate from .noise | 207 | 288 | 433 | ps | extracted | jitter |
+| Supply current, running | at the corner | 45.5 | 67.8 | 88.6 | uA | extracted | osc |
+| Supply current, running | 3.3 V and 27 C | 58.8 | 67.8 | 80.04 | uA | extracted | osc |
+| Supply current, en low | 5.5 us after the supply ramp | 0.16 | 0.36 | 0.56 | uA | extracted | osc |
+| Turnover step on tri | | 4.09 | 5.53 | 6.28 | mV | extracted | osc |
+| Reference loop phase margin | codes 0 and 63 | 61.0 | 71.6 | 76.1 | deg | extracted | loop |
+| Period jitter, rms | estimate from .noise | 182 | 247 | 359 | ps | extracted | jitter |
 | busro_cal setup slack | slow and fast Liberty, 5 % derate, 400 ns clock | 39.53 | | | ns | routed netlist | flow |
 | busro_cal hold slack | same | 0.114 | | | ns | routed netlist | flow |
 | busro_cal size | standard cells without fill and taps | | 1444 | | | routed layout | flow |
@@ -154,7 +154,7 @@ power-up, hold load high with the stored code on trim_in before rst_n rises (or 
 start edge). The run then loads trim_in, and done rises within about eight clk_core cycles
 with no window counted, so the clock is trimmed about 4.7 ms sooner. A stored code holds
 only at the temperature and supply where it was found. The drift over -40 to 105 C at a
-fixed code is at most 1.01 %, and over 2.7 to 3.6 V at most 1.19 % at code 24 (1.46 % at
+fixed code is at most 1.03 %, and over 2.7 to 3.6 V at most 1.18 % at code 24 (1.46 % at
 code 0 in the run before the six blocks were drawn).
 
 If fail rises, trim is either the nearest code that was found or the untrimmed code 24.
@@ -167,7 +167,9 @@ With en low, the ladder, reference, bias, comparators and buffer carry no curren
 held at VSS, clk is low, and the supply current is below 0.6 uA once the ladder's taps
 have charged, several microseconds after the supply ramp. When en rises, the ladder
 taps settle, the reference's start-up leg turns the OTA on, and the first ramp runs from
-0 V to VH, so the first full period ends within 2.5 us of the enable edge. A supply ramp
+0 V to VH, so the first full period ends within 2.8 us of the enable edge. The period
+settles to 0.03 % from the third rising edge of clk, once the ladder taps and the
+reference have settled. The second period can still be 0.5 % off. A supply ramp
 with en already high behaves the same once VDD_CORE is valid, because the level shifters
 hold en low inside the block until then. A code change while running only moves I, and
 the reference settles within a period, so clk shows no runt pulse.
@@ -194,26 +196,27 @@ offsets (ladder, trim_res, reference, comp_h, comp_l and buffer). bias, latch, d
 level_up and level_down are still simulated from their schematics with estimated wire
 loads. Each drawn block passes the kit's KLayout DRC with no error and an LVS match in
 netgen, and is signed off alone against one row of its own. The figures below are from
-the CI run of commit 61e6b81, on the extracted layouts.
+the CI run of commit 7921c09, on the extracted layouts.
 
 | Block | Matching | Devices | Area (um2) | Wiring (fF) | Own row | Figure | Limit |
 |---|---|---|---|---|---|---|---|
-| core | PMOS copies and NMOS mirror common-centroid with dummies, steering pairs symmetric about tri and dummy | 50 | 4220 | 131 | duty from its branch currents (%) | 49.915 to 49.958 | 48 to 52 |
-| ladder | four rhigh segments of w=4u in 32 strips, ABCDDCBA four times, a dummy strip at each end | 8 | 21016 | 1409 | (vh - vl)/VDD, 20 samples (%) | 49.959 to 50.041 | 49.9 to 50.1 |
+| core | PMOS copies and NMOS mirror common-centroid with dummies, steering pairs symmetric about tri and dummy | 50 | 4196 | 132 | duty from its branch currents (%) | 49.915 to 49.958 | 48 to 52 |
+| ladder | four rhigh segments of w=4u in 32 strips, ABCDDCBA four times, a dummy strip at each end | 8 | 21016 | 1409 | (vh - vl)/VDD, 20 samples a corner (%) | 49.950 to 50.047 | 49.9 to 50.1 |
 | trim_res | binary rppd segments from one unit strip with end dummies, switches in one row | 90 | 8439 | 338 | temperature coefficient of R(24) (ppm/K) | -16.2 to 27.1 | -48 to 48 |
-| reference | OTA pair BAAB with dummies, load mirror ABBA, MP0 and cascode units in one row | 25 | 3261 | 143 | V(rtop) - vmid, 20 samples (mV) | -9.0 to 9.3 | -2 to 2, not met |
-| comp_h | input pair AABBBBAA with tied end dummies, loads mirrored about the pair's axis | 26 | 664 | 47 | input offset, 20 samples (mV) | -8.1 to 17.9 | -10 to 10, not met |
-| comp_l | as comp_h, PMOS input | 26 | 803 | 54 | input offset, 20 samples (mV) | -18.9 to 14.7 | -10 to 10, not met |
-| buffer | input pair BAAB with dummies, load mirror side by side | 22 | 2291 | 74 | dummy - vmid, worst of three loads, 20 samples (mV) | -7.5 to 15.8 | -20 to 20 |
+| reference | OTA pair BAABBAAB between dummies, load mirror ABBA, MP0 and cascode units in one row | 27 | 6925 | 263 | V(rtop) - vmid, 20 samples a corner (mV) | -1.21 to 1.23 | -2 to 2 |
+| comp_h | input pair AABBBBAA with tied end dummies, diode and cross loads each common-centroid | 40 | 1199 | 61 | input offset, 20 samples a corner (mV) | -6.70 to 6.90 | -10 to 10 |
+| comp_l | input pair AABBBBAA with tied end dummies, loads in two point-symmetric rows with dummies | 31 | 1299 | 78 | input offset, 20 samples a corner (mV) | -5.90 to 4.90 | -10 to 10 |
+| buffer | input pair BAAB with dummies, load mirror side by side | 22 | 2291 | 74 | dummy - vmid, worst of three loads, 20 samples a corner (mV) | -6.61 to 14.39 | -20 to 20 |
 
-The mismatch samples are taken at tt and each row's nominal figure at all four corners.
-The ladder's wiring figure is mostly the poly body of its strips, which the extraction
-puts on floating nodes. Its wide resistors hold the span to 0.022 % of sigma, and their
-body capacitance, about 1.2 pF along the ladder, slows the taps: vmid settles within
-0.1 % about 1.95 us after enable. The reference's and the comparators' offsets miss their
-rows, because their loads and pairs are too small for the kit's mismatch. An offset of
-either kind moves the frequency, which calibration trims out, but the untrimmed window
-and the trim range are judged at the nominal corners only.
+The mismatch rows take 20 samples at each of the four corners, and the other rows their
+nominal figure there. The ladder's wiring figure is mostly the poly body of its strips,
+which the extraction puts on floating nodes. Its wide resistors hold the span to 0.022 %
+of sigma, and their body capacitance, about 1.2 pF along the ladder, slows the taps: vmid
+settles within 0.1 % about 1.95 us after enable. The reference's input pair runs in weak
+inversion and its load mirror at a low gm/ID, so the mirror's mismatch reaches the input
+halved. The comparators' wider pairs add about 40 fF to tri and kick it at each trip
+through their gate-drain capacitance, which is why the turnover step exceeds 5 mV at tt
+and ff_cold.
 
 ![the drawn core](core_layout.png)
 
@@ -230,6 +233,5 @@ and the trim range are judged at the nominal corners only.
 ![buffer](buffer_layout.png)
 
 The plots on this page are made by scripts/plot_datasheet.py (`make plots`) from the run
-folders of the CI run of commit 61e6b81, the temperature plot from the seven temperatures
-of `make temp-curve` at commit 8ffb6f8, whose temp bench is the same, and the layout plots by scripts/plot_layout.py
-(`make layout-plot`).
+folders of the CI run of commit 7921c09, the temperature plot from the three temperatures
+of its temp bench, and the layout plots by scripts/plot_layout.py (`make layout-plot`).
