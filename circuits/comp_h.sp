@@ -22,7 +22,7 @@ XM1B b vh tail VSS sg13_hv_nmos w=18u l=1u as=5.4p ad=5.4p ps=21.6u pd=21.6u
 
 * preamp loads
 * Two fingers a device, so the diodes and the cross pair are each drawn
-* common-centroid. The long, narrow devices run at a low gm/ID, so their mismatch
+* common-centroid. The narrow devices run at a low gm/ID, so their mismatch
 * reaches the input reduced by gm_load/gm_in. The cross pair at 0.6 of the diode
 * cancels part of the diode conductance without hysteresis.
 XMPDA1 a a VDD VDD sg13_hv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u

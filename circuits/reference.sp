@@ -53,7 +53,7 @@ XMS3A start ntb VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMS3B start ntb VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS4 start enb VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Keep this pull-up weak, because it draws about 0.2 uA against XMS3 once the reference runs.
+* Keep this pull-up weak, because it draws about 0.2 uA against XMS3A and XMS3B once the reference runs.
 XMS5 pullup enb VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS2 start rtop pullup VDD sg13_hv_pmos w=0.5u l=50u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends
