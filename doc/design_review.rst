@@ -134,8 +134,8 @@ corner at commit 872e8c3 and ``make fsm``.
      - rows supply_current and supply_current_stretch at every corner: 65.2 uA at tt, 76.7 uA
        at ff_cold's process at 3.3 V and 27 C
 
-The cases of the review of the built design (D1 to D6, E2 and E5) and the run or row that
-covers each now. Their figures are from the runs that the entries name.
+The cases of the review of the built design (D1 to D7, E2 and E5), one case found in the
+datasheet (S1), and the run or row that covers each now. Their figures are from the runs that the entries name.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,9 @@ covers each now. Their figures are from the runs that the entries name.
        47 min 36 s and 52 min 17 s, SIGNOFF PASS for both configurations, 87 tests passed;
        the CI runs of 8ffb6f8 and 61e6b81 with eight configurations: green in 42 min 21 s
        and 40 min 44 s
+   * - S1
+     - The datasheet's fixed-code supply change named no corners; at 105 C, bcs passives,
+       code 0 it exceeds 1.5 %
+     - low
+     - the sentence names the sign-off corners and that case
+     - none; the supply bench runs the sign-off corners only

@@ -153,9 +153,11 @@ After a run with done high and fail low, you can read trim and store it. At the 
 power-up, hold load high with the stored code on trim_in before rst_n rises (or before a
 start edge). The run then loads trim_in, and done rises within about eight clk_core cycles
 with no window counted, so the clock is trimmed about 4.7 ms sooner. A stored code holds
-only at the temperature and supply where it was found. The drift over -40 to 105 C at a
-fixed code is at most 1.03 %, and over 2.7 to 3.6 V at most 1.18 % at code 24 (1.46 % at
-code 0 in the run before the six blocks were drawn).
+only at the temperature and supply where it was found. At the four sign-off corners, the
+drift over -40 to 105 C at a fixed code is at most 1.03 %, and the change over 2.7 to
+3.6 V is at most 1.18 % at code 24 (1.46 % at code 0 in the run before the six blocks
+were drawn). At 105 C with bcs passives the change over supply is larger, and at code 0
+it exceeds 1.5 %.
 
 If fail rises, trim is either the nearest code that was found or the untrimmed code 24.
 Check that clk_ref is running and that en stays high during the run, then pulse start to
