@@ -135,7 +135,8 @@ corner at commit 872e8c3 and ``make fsm``.
        at ff_cold's process at 3.3 V and 27 C
 
 The cases of the review of the built design (D1 to D7, E2 and E5), one case found in the
-datasheet (S1), and the run or row that covers each now. Their figures are from the runs that the entries name.
+datasheet (S1), and the run or row that covers each now. Their figures are from the runs
+that the entries name.
 
 .. list-table::
    :header-rows: 1
