@@ -3,31 +3,36 @@ CPU times
 
 The whole CI must stay within 100 CPU-minutes, the user plus system time of ``.ci/run`` on
 a clean clone, because a later machine may have only two cores and CI has 120 minutes.
-The CI of commit 7921c09 does not meet it, and the row ci_cpu stands in signoff/pending.
+The CI of commit 152d90e does not meet it, and the row ci_cpu stands in signoff/pending.
 
 Whole CI
 --------
 
-The CI of commit 7921c09 ran on a clean clone limited to four cores (``taskset -c 0-3
-/usr/bin/time -v bash .ci/run``, CI=true, an empty HOME, a read-only copy of shared/
-beside it). It passed in 42 min 35 s of wall time with 9489 s of user and 59 s of system
-time, 159.1 CPU-minutes. Every configuration gave SIGNOFF PASS, and 88 tests passed.
+The CI of commit 152d90e ran on a clean clone limited to four cores (``env -i`` with only
+PATH, CI=true, PDK_ROOT and an empty HOME, ``taskset -c 0-3 /usr/bin/time -v bash
+.ci/run``, a read-only copy of shared/ beside it). It passed in 57 min 28 s of wall time
+with 12503 s of user and 82 s of system time, 209.8 CPU-minutes. Every configuration gave
+SIGNOFF PASS, and 88 tests passed.
 
 ======================== ============ ========= =====================================
 configuration            spec check   faults    other checks
 ======================== ============ ========= =====================================
-busro                    2319 s       32 s      lock
-busro_comp_l             37 s                   DRC 8 s, LVS, extraction
-busro_comp_h             34 s                   DRC 7 s, LVS, extraction
-busro_buffer             29 s                   DRC 10 s, LVS, extraction
-busro_core               18 s         5 s       DRC 7 s, LVS, extraction
-busro_reference          16 s         2 s       DRC 7 s, LVS, extraction
-busro_ladder             9 s                    DRC 6 s, LVS, extraction
-busro_trim_res           3 s          2 s       DRC 9 s, LVS, extraction
+busro                    3097 s       48 s      lock
+busro_comp_l             65 s                   DRC 15 s, LVS, extraction
+busro_comp_h             56 s                   DRC 12 s, LVS, extraction
+busro_buffer             40 s                   DRC 10 s, LVS, extraction
+busro_core               25 s         4 s       DRC 11 s, LVS, extraction
+busro_reference          24 s         2 s       DRC 11 s, LVS, extraction
+busro_ladder             14 s                   DRC 13 s, LVS, extraction
+busro_trim_res           4 s          4 s       DRC 13 s, LVS, extraction
 ======================== ============ ========= =====================================
 
-The times are wall times on the four cores. The CI of 61e6b81, before the reference and
-the comparators were redesigned, took 80.1 CPU-minutes on two cores.
+The times are wall times on the four cores. Commit 152d90e changed only documents after
+7921c09, whose CI ran the same circuits and benches under the same core limit in 42 min
+35 s and 159.1 CPU-minutes, with 2319 s for the spec check of busro. Both the CPU time and
+that spec check grew by about a third from one run to the other, so the figure moves by
+that much between runs of the same work on this machine. The CI of 61e6b81, before the
+reference and the comparators were redesigned, took 80.1 CPU-minutes on two cores.
 
 Single benches
 --------------

@@ -72,11 +72,12 @@ supply change (1.04 to 1.18 %) and the model's period error (0.07 to 0.18 %) are
 settled periods.
 
 `.ci/run` signs off each configuration with one sign-off job for each core, one after the
-other, and then runs the tests. On a clean clone of 7921c09 limited to four cores
-(`taskset -c 0-3`, an empty HOME) it passed in 42 min 35 s of wall time, with 9489 s of
-user and 59 s of system time: 159.1 CPU-minutes, over the budget of 100 (signoff/pending,
-ci_cpu). The spec check of signoff/busro.toml took 2319 s and its fault 32 s; the seven
-block configurations took 3 to 37 s of spec check each (doc/cpu_times.rst).
+other, and then runs the tests. On a clean clone of 152d90e limited to four cores
+(`taskset -c 0-3`, an empty HOME) it passed in 57 min 28 s of wall time, with 12503 s of
+user and 82 s of system time: 209.8 CPU-minutes, over the budget of 100 (signoff/pending,
+ci_cpu). The spec check of signoff/busro.toml took 3097 s and its fault 48 s; the seven
+block configurations took 4 to 65 s of spec check each. The same work took 159.1
+CPU-minutes in the CI of 7921c09 (doc/cpu_times.rst).
 
 The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
 27 C, and the temp bench gives the same figures at both slow corners because it sets the
