@@ -403,3 +403,13 @@ En-low current read while the taps charge
   at tt the duty from 50.068 to 50.073 %, the first period from 1.719 to 1.706 us and the
   spike from 3.47 to 3.49 mV (``signoff sim signoff/busro.toml osc`` at each corner,
   commit 61e6b81).
+
+Substrate tie of trim_res's switches
+  The latch-up rule LU.b asks that every part of N+ Activ outside NWell lie within 20 um
+  of a substrate tie. In trim_res the top 2.9 um of each of the six bypass switches lay
+  farther away, because the block's only tie was its ring, whose bottom side is 23 um from
+  the switches' tops. The kit's KLayout deck, which the sign-off's DRC runs, passes such a
+  layout: it flags only an N+ Activ shape that the 20 um reach of a tie does not touch at
+  all. Fix: a contacted pSD tie strip between the switch row and the inverter row, joined
+  to the inverters' VSS straps, 11 um from the switches' tops. LVS still matches 90 devices,
+  and the wiring goes from 338.2 to 339.1 fF (``signoff run signoff/busro_trim_res.toml``).

@@ -1,6 +1,6 @@
 """Trimmed reference resistor layout"""
 
-from prims import METAL, NWELL, PSD, TGO, box, column, label, mos, resistor, ring, stack, start, wire, write
+from prims import ACTIV, METAL, NWELL, PSD, SD, TGO, box, column, cuts, label, mos, resistor, ring, stack, start, wire, write
 
 start("trim_res")
 
@@ -24,6 +24,7 @@ NMOS_B = -20.6
 PMOS_B = -26.6
 NTAP_TOP = -23.02
 NTAP_B = -28.6
+PTAP_B = -19.05
 RING_LEFT = -3.0
 RING_RIGHT = 132.0
 RING_BOTTOM = -30.82
@@ -120,6 +121,14 @@ for bit, (x, switch_head) in switch_heads.items():
     wire(2, [(gate_x, n_head), (gate_x, p_head)])
     label(f"t{bit}_h", 2, gate_x, (n_head + p_head) / 2)
     column(n_strips[1], [(PMOS_B + 1.0, 1), (NMOS_B + 0.5, 1), (switch_head, 1)])
+
+# Tie the substrate under the switches, whose tops are 23 um from the ring's bottom side
+# and may be at most 20 um from a tie for latch-up
+ptap_left, ptap_right = SWITCH_X - 0.6, SWITCH_X + 5 * SWITCH_PITCH + 6.0
+box(ACTIV, ptap_left, PTAP_B, ptap_right, PTAP_B + SD)
+box(PSD, ptap_left - 0.1, PTAP_B - 0.1, ptap_right + 0.1, PTAP_B + SD + 0.1)
+cuts(ptap_left + 0.2, PTAP_B + 0.22, ptap_right - 0.2, PTAP_B + 0.38)
+box(METAL[1], ptap_left + 0.1, PTAP_B + 0.1, ptap_right - 0.1, PTAP_B + SD - 0.1)
 
 # Run the inverters' VSS line out to the ring
 first_x = SWITCH_X + 1.0
