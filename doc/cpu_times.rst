@@ -3,36 +3,36 @@ CPU times
 
 The whole CI must stay within 100 CPU-minutes, the user plus system time of ``.ci/run`` on
 a clean clone, because a later machine may have only two cores and CI has 120 minutes.
-The CI of commit 152d90e does not meet it, and the row ci_cpu stands in signoff/pending.
+The CI of commit bc4741c does not meet it, and the row ci_cpu stands in signoff/pending.
 
 Whole CI
 --------
 
-The CI of commit 152d90e ran on a clean clone limited to four cores (``env -i`` with only
+The CI of commit bc4741c ran on a clean clone limited to four cores (``env -i`` with only
 PATH, CI=true, PDK_ROOT and an empty HOME, ``taskset -c 0-3 /usr/bin/time -v bash
-.ci/run``, a read-only copy of shared/ beside it). It passed in 57 min 28 s of wall time
-with 12503 s of user and 82 s of system time, 209.8 CPU-minutes. Every configuration gave
+.ci/run``, a read-only copy of shared/ beside it). It passed in 48 min 35 s of wall time
+with 10953 s of user and 93 s of system time, 184.1 CPU-minutes. Every configuration gave
 SIGNOFF PASS, and 88 tests passed.
 
 ======================== ============ ========= =====================================
 configuration            spec check   faults    other checks
 ======================== ============ ========= =====================================
-busro                    3097 s       48 s      lock
-busro_comp_l             65 s                   DRC 15 s, LVS, extraction
-busro_comp_h             56 s                   DRC 12 s, LVS, extraction
-busro_buffer             40 s                   DRC 10 s, LVS, extraction
-busro_core               25 s         4 s       DRC 11 s, LVS, extraction
-busro_reference          24 s         2 s       DRC 11 s, LVS, extraction
-busro_ladder             14 s                   DRC 13 s, LVS, extraction
-busro_trim_res           4 s          4 s       DRC 13 s, LVS, extraction
+busro                    2658 s       33 s      lock
+busro_comp_h             43 s                   DRC 8 s, LVS, extraction
+busro_comp_l             42 s                   DRC 8 s, LVS, extraction
+busro_buffer             29 s                   DRC 11 s, LVS, extraction
+busro_core               22 s         4 s       DRC 9 s, LVS, extraction
+busro_reference          17 s         2 s       DRC 9 s, LVS, extraction
+busro_ladder             11 s                   DRC 8 s, LVS, extraction
+busro_trim_res           3 s          2 s       DRC 8 s, LVS, extraction
 ======================== ============ ========= =====================================
 
-The times are wall times on the four cores. Commit 152d90e changed only documents after
-7921c09, whose CI ran the same circuits and benches under the same core limit in 42 min
-35 s and 159.1 CPU-minutes, with 2319 s for the spec check of busro. Both the CPU time and
-that spec check grew by about a third from one run to the other, so the figure moves by
-that much between runs of the same work on this machine. The CI of 61e6b81, before the
-reference and the comparators were redesigned, took 80.1 CPU-minutes on two cores.
+The times are wall times on the four cores. The CIs of 7921c09 and 152d90e ran the same
+benches under the same core limit, before trim_res gained the substrate tie under its switches, in
+159.1 and 209.8 CPU-minutes, with 2319 s and 3097 s for the spec check of busro. The
+figure therefore moves by about a third between runs of nearly the same work on this
+machine. The CI of 61e6b81, before the reference and the comparators were redesigned,
+took 80.1 CPU-minutes on two cores.
 
 Single benches
 --------------

@@ -227,8 +227,9 @@ that the entries name.
        99.5 CPU-minutes for the same work; with the six more drawn blocks, their six
        configurations and KLU in the transient and model decks, the CI runs of 8ffb6f8
        and 61e6b81 took 83.1 and 80.1 CPU-minutes; with the redesigned reference and
-       comparators and the longer oscillator windows, the CIs of 7921c09 and 152d90e on four
-       cores took 159.1 and 209.8 CPU-minutes for the same work, over the budget
+       comparators and the longer oscillator windows, the CIs of 7921c09, 152d90e and
+       bc4741c on four cores took 159.1, 209.8 and 184.1 CPU-minutes for nearly the same
+       work, over the budget
        (signoff/pending, ci_cpu; doc/cpu_times.rst)
    * - E5
      - CI failed on a machine of two cores

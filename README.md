@@ -20,7 +20,7 @@ still while the steering switches change over.
 ## Results
 
 The figures below come from the whole sign-off run in `.ci/run` on a clean clone of
-commit 7921c09, limited to four cores: SIGNOFF PASS for signoff/busro.toml (25 of 25 rows
+commit bc4741c, limited to four cores: SIGNOFF PASS for signoff/busro.toml (25 of 25 rows
 met, its planted fault caught) and for the configurations of all seven drawn blocks.
 Every transistor figure marked extracted simulates the seven drawn blocks (core, ladder,
 trim_res, reference, comp_h, comp_l and buffer) from their layouts, extracted with
@@ -50,8 +50,8 @@ with the trim procedure and the plots, is [doc/datasheet.md](doc/datasheet.md).
 | first full period after enable, us (osc) | at most 10 | extracted | 1.88 | 2.80 | 2.41 | 1.32 |
 | supply current at the corner, uA (osc) |  | extracted | 67.8 | 47.8 | 45.5 | 88.6 |
 | supply current at 3.3 V, 27 C, uA (osc) | at most 125, stretch 80 | extracted | 67.8 | 58.8 | 58.8 | 80.04 |
-| supply current with en low, uA (osc) |  | extracted | 0.36 | 0.16 | 0.30 | 0.56 |
-| turnover spike on tri, mV (osc) | stretch 5 | extracted | 5.53 | 4.09 | 4.22 | 6.28 |
+| supply current with en low, uA (osc) |  | extracted | 0.36 | 0.17 | 0.31 | 0.56 |
+| turnover spike on tri, mV (osc) | stretch 5 | extracted | 5.54 | 4.05 | 4.23 | 6.29 |
 | OTA loop phase margin, codes 0 and 63, deg (loop) | at least 55 | extracted | 71.6 | 74.3 | 76.1 | 61.0 |
 | buffer loop phase margin, deg (bufloop) | at least 55 | extracted | 70.4 | 71.7 | 67.7 | 69.4 |
 | rtop error after ramps and enable, % (refstart) | at most 2 | extracted | 0.031 | 0.050 | 0.019 | 0.024 |
@@ -72,12 +72,12 @@ supply change (1.04 to 1.18 %) and the model's period error (0.07 to 0.18 %) are
 settled periods.
 
 `.ci/run` signs off each configuration with one sign-off job for each core, one after the
-other, and then runs the tests. On a clean clone of 152d90e limited to four cores
-(`taskset -c 0-3`, an empty HOME) it passed in 57 min 28 s of wall time, with 12503 s of
-user and 82 s of system time: 209.8 CPU-minutes, over the budget of 100 (signoff/pending,
-ci_cpu). The spec check of signoff/busro.toml took 3097 s and its fault 48 s; the seven
-block configurations took 4 to 65 s of spec check each. The same work took 159.1
-CPU-minutes in the CI of 7921c09 (doc/cpu_times.rst).
+other, and then runs the tests. On a clean clone of bc4741c limited to four cores
+(`taskset -c 0-3`, an empty HOME) it passed in 48 min 35 s of wall time, with 10953 s of
+user and 93 s of system time: 184.1 CPU-minutes, over the budget of 100 (signoff/pending,
+ci_cpu). The spec check of signoff/busro.toml took 2658 s and its fault 33 s; the seven
+block configurations took 3 to 43 s of spec check each. Nearly the same work took 159.1
+and 209.8 CPU-minutes in the CIs of 7921c09 and 152d90e (doc/cpu_times.rst).
 
 The runs at ss_hot and ss_cold repeat each other for the rows held at 3.3 V and
 27 C, and the temp bench gives the same figures at both slow corners because it sets the
@@ -111,7 +111,7 @@ figures come from `signoff run` of each configuration at the commit of the resul
 |---|---|---|---|---|---|---|---|---|
 | core | 50 | 4196 | 132 | clean | match | duty from its branch currents, % | 49.915 to 49.958 | 48 to 52 |
 | ladder | 8 | 21016 | 1409 | clean | match | (vh - vl)/VDD, 20 samples a corner, % | 49.950 to 50.047 | 49.9 to 50.1 |
-| trim_res | 90 | 8439 | 338 | clean | match | temperature coefficient of R(24), ppm/K | -16.2 to 27.1 | -48 to 48 |
+| trim_res | 90 | 8439 | 339 | clean | match | temperature coefficient of R(24), ppm/K | -16.2 to 27.1 | -48 to 48 |
 | reference | 27 | 6925 | 263 | clean | match | V(rtop) - vmid, 20 samples a corner, mV | -1.21 to 1.23 | -2 to 2 |
 | comp_h | 40 | 1199 | 61 | clean | match | input offset, 20 samples a corner, mV | -6.70 to 6.90 | -10 to 10 |
 | comp_l | 31 | 1299 | 78 | clean | match | input offset, 20 samples a corner, mV | -5.90 to 4.90 | -10 to 10 |
@@ -131,7 +131,7 @@ doc/failures.rst gives the sizes that were tried on the way.
 The other six layouts are plotted in doc/BLOCK_layout.png.
 
 The first plot is drawn by scripts/plot_osc.py from the osc bench at tt in the CI run of
-7921c09 (`make main` draws the same from `signoff sim`), the second by
+bc4741c (`make main` draws the same from `signoff sim`), the second by
 scripts/plot_layout.py (`make layout-plot`). doc/turn_tt.png shows one top turning point
 of tri before and after the steering pairs moved to the mirror drains
 (scripts/plot_turn.py). What is not met stands in signoff/pending. The design review is
@@ -220,7 +220,7 @@ signed off.
   blocks were drawn.
 - The comparators' tau misses its budget, and two stretch rows that were met before are
   missed since the comparators' pairs grew for their offset rows: the turnover spike
-  (5.53 mV at tt, 6.28 mV at ff_cold) and the supply current at 3.3 V and 27 C at the ff
+  (5.54 mV at tt, 6.29 mV at ff_cold) and the supply current at 3.3 V and 27 C at the ff
   process (80.04 uA). All three stand in signoff/pending with their causes.
 - The oscillator benches measure the period from the 3rd rising edge after enable,
   because the one from the 2nd is still 0.3 to 0.5 % off while the ladder taps and the

@@ -64,7 +64,7 @@ The calibration logic, busro_cal, in the core domain:
 Minimum, typical and maximum are taken over the four corners of the sign-off: tt (3.3 V,
 27 C), ss_hot (ss, wcs passives, 2.7 V, 105 C), ss_cold (ss, wcs, 2.7 V, -40 C) and
 ff_cold (ff, bcs, 3.6 V, -40 C). Typical is tt. Every figure comes from the whole
-sign-off run in `.ci/run` on a clean clone of commit 7921c09 (SIGNOFF PASS for
+sign-off run in `.ci/run` on a clean clone of commit bc4741c (SIGNOFF PASS for
 signoff/busro.toml), from the bench named in the last column, except the calibration time
 and the two trim steps, which are from the run of commit 899a5d1 before the wire loads,
 and the supply change at codes 0 and 63, which is from `make supply-codes` at b97b09c,
@@ -80,7 +80,7 @@ from the routed calibration logic.
 | Calibrated code | | 3 | 20 | 43 | | model | model |
 | Calibration time | reset release to done | 4.67 | 4.67 | 4.70 | ms | model | model |
 | Model period error | codes 0, 32 and 63, worst | 0.071 | 0.093 | 0.175 | % | model against extracted | model |
-| Model period error | calibrated code | 0.005 | 0.005 | 0.189 | % | model against extracted | model |
+| Model period error | calibrated code | 0.055 | 0.056 | 0.161 | % | model against extracted | model |
 | Untrimmed frequency | code 24 | 0.782 | 0.962 | 1.198 | MHz | extracted | ramp, trim |
 | Frequency at code 0 | | 1.034 | 1.272 | 1.587 | MHz | extracted | trim |
 | Frequency at code 63 | | 0.562 | 0.689 | 0.857 | MHz | extracted | trim |
@@ -99,8 +99,8 @@ from the routed calibration logic.
 | Clock swing into 1 pF | share of VDD | 100.4 | 100.5 | 100.6 | % | extracted | ramp |
 | Supply current, running | at the corner | 45.5 | 67.8 | 88.6 | uA | extracted | osc |
 | Supply current, running | 3.3 V and 27 C | 58.8 | 67.8 | 80.04 | uA | extracted | osc |
-| Supply current, en low | 5.5 us after the supply ramp | 0.16 | 0.36 | 0.56 | uA | extracted | osc |
-| Turnover step on tri | | 4.09 | 5.53 | 6.28 | mV | extracted | osc |
+| Supply current, en low | 5.5 us after the supply ramp | 0.17 | 0.36 | 0.56 | uA | extracted | osc |
+| Turnover step on tri | | 4.05 | 5.54 | 6.29 | mV | extracted | osc |
 | Reference loop phase margin | codes 0 and 63 | 61.0 | 71.6 | 76.1 | deg | extracted | loop |
 | Period jitter, rms | estimate from .noise | 182 | 247 | 359 | ps | extracted | jitter |
 | busro_cal setup slack | slow and fast Liberty, 5 % derate, 400 ns clock | 39.53 | | | ns | routed netlist | flow |
@@ -198,13 +198,13 @@ offsets (ladder, trim_res, reference, comp_h, comp_l and buffer). bias, latch, d
 level_up and level_down are still simulated from their schematics with estimated wire
 loads. Each drawn block passes the kit's KLayout DRC with no error and an LVS match in
 netgen, and is signed off alone against one row of its own. The figures below are from
-the CI run of commit 7921c09, on the extracted layouts.
+the CI run of commit bc4741c, on the extracted layouts.
 
 | Block | Matching | Devices | Area (um2) | Wiring (fF) | Own row | Figure | Limit |
 |---|---|---|---|---|---|---|---|
 | core | PMOS copies and NMOS mirror common-centroid with dummies, steering pairs symmetric about tri and dummy | 50 | 4196 | 132 | duty from its branch currents (%) | 49.915 to 49.958 | 48 to 52 |
 | ladder | four rhigh segments of w=4u in 32 strips, ABCDDCBA four times, a dummy strip at each end | 8 | 21016 | 1409 | (vh - vl)/VDD, 20 samples a corner (%) | 49.950 to 50.047 | 49.9 to 50.1 |
-| trim_res | binary rppd segments from one unit strip with end dummies, switches in one row | 90 | 8439 | 338 | temperature coefficient of R(24) (ppm/K) | -16.2 to 27.1 | -48 to 48 |
+| trim_res | binary rppd segments from one unit strip with end dummies, switches in one row | 90 | 8439 | 339 | temperature coefficient of R(24) (ppm/K) | -16.2 to 27.1 | -48 to 48 |
 | reference | OTA pair BAABBAAB between dummies, load mirror ABBA, MP0 and cascode units in one row | 27 | 6925 | 263 | V(rtop) - vmid, 20 samples a corner (mV) | -1.21 to 1.23 | -2 to 2 |
 | comp_h | input pair AABBBBAA with tied end dummies, diode and cross loads each common-centroid | 40 | 1199 | 61 | input offset, 20 samples a corner (mV) | -6.70 to 6.90 | -10 to 10 |
 | comp_l | input pair AABBBBAA with tied end dummies, loads in two point-symmetric rows with dummies | 31 | 1299 | 78 | input offset, 20 samples a corner (mV) | -5.90 to 4.90 | -10 to 10 |
@@ -235,5 +235,5 @@ and ff_cold.
 ![buffer](buffer_layout.png)
 
 The plots on this page are made by scripts/plot_datasheet.py (`make plots`) from the run
-folders of the CI run of commit 7921c09, the temperature plot from the three temperatures
+folders of the CI run of commit bc4741c, the temperature plot from the three temperatures
 of its temp bench, and the layout plots by scripts/plot_layout.py (`make layout-plot`).
