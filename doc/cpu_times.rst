@@ -28,11 +28,11 @@ busro_trim_res           3 s          2 s       DRC 8 s, LVS, extraction
 ======================== ============ ========= =====================================
 
 The times are wall times on the four cores. The CIs of 7921c09 and 152d90e ran the same
-benches under the same core limit, before trim_res gained the substrate tie under its switches, in
-159.1 and 209.8 CPU-minutes, with 2319 s and 3097 s for the spec check of busro. The
-figure therefore moves by about a third between runs of nearly the same work on this
-machine. The CI of 61e6b81, before the reference and the comparators were redesigned,
-took 80.1 CPU-minutes on two cores.
+benches under the same core limit, before trim_res gained the substrate tie under its
+switches, in 159.1 and 209.8 CPU-minutes, with 2319 s and 3097 s for the spec check of
+busro. The figure therefore moves by about a third between runs of nearly the same work on
+this machine. The CI of 61e6b81, before the reference and the comparators were
+redesigned, took 80.1 CPU-minutes on two cores.
 
 Single benches
 --------------

@@ -139,17 +139,26 @@ def strap(x, low, high):
     box(METAL[1], x - 0.18, low, x + 0.18, high)
 
 
+def tie(x0, y0, x1, y1, implant=None, end=0.2):
+    """Straight tie of diffusion covered in Metal1, with one line of contacts along it."""
+    box(ACTIV, x0, y0, x1, y1)
+    box(METAL[1], x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+    if implant:
+        box(implant, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    if x1 - x0 > y1 - y0:
+        cuts(x0 + end, (y0 + y1) / 2 - 0.08, x1 - end, (y0 + y1) / 2 + 0.08)
+    else:
+        cuts((x0 + x1) / 2 - 0.08, y0 + end, (x0 + x1) / 2 + 0.08, y1 - end)
+
+
 def ring(x0, y0, x1, y1, implant=None):
     """Tie ring of 0.6 um diffusion, contacted and covered in Metal1 all round."""
-    for a, b, c, d in ((x0, y0, x1, y0 + SD), (x0, y1 - SD, x1, y1), (x0, y0, x0 + SD, y1), (x1 - SD, y0, x1, y1)):
-        box(ACTIV, a, b, c, d)
-        box(METAL[1], a + 0.1, b + 0.1, c - 0.1, d - 0.1)
-        if implant:
-            box(implant, a - 0.1, b - 0.1, c + 0.1, d + 0.1)
-    cuts(x0 + 0.2, y0 + 0.22, x1 - 0.2, y0 + 0.38)
-    cuts(x0 + 0.2, y1 - 0.38, x1 - 0.2, y1 - 0.22)
-    cuts(x0 + 0.22, y0 + 0.8, x0 + 0.38, y1 - 0.8)
-    cuts(x1 - 0.38, y0 + 0.8, x1 - 0.22, y1 - 0.8)
+    tie(x0, y0, x1, y0 + SD, implant)
+    tie(x0, y1 - SD, x1, y1, implant)
+
+    # Keep the side contacts clear of the corners
+    tie(x0, y0, x0 + SD, y1, implant, end=0.8)
+    tie(x1 - SD, y0, x1, y1, implant, end=0.8)
 
 
 def mim(x0, y0, side):

@@ -1,6 +1,6 @@
 """Trimmed reference resistor layout"""
 
-from prims import ACTIV, METAL, NWELL, PSD, SD, TGO, box, column, cuts, label, mos, resistor, ring, stack, start, wire, write
+from prims import METAL, NWELL, PSD, SD, TGO, box, column, label, mos, resistor, ring, stack, start, tie, wire, write
 
 start("trim_res")
 
@@ -125,10 +125,7 @@ for bit, (x, switch_head) in switch_heads.items():
 # Tie the substrate under the switches, whose tops are 23 um from the ring's bottom side
 # and may be at most 20 um from a tie for latch-up
 ptap_left, ptap_right = SWITCH_X - 0.6, SWITCH_X + 5 * SWITCH_PITCH + 6.0
-box(ACTIV, ptap_left, PTAP_B, ptap_right, PTAP_B + SD)
-box(PSD, ptap_left - 0.1, PTAP_B - 0.1, ptap_right + 0.1, PTAP_B + SD + 0.1)
-cuts(ptap_left + 0.2, PTAP_B + 0.22, ptap_right - 0.2, PTAP_B + 0.38)
-box(METAL[1], ptap_left + 0.1, PTAP_B + 0.1, ptap_right - 0.1, PTAP_B + SD - 0.1)
+tie(ptap_left, PTAP_B, ptap_right, PTAP_B + SD, PSD)
 
 # Run the inverters' VSS line out to the ring
 first_x = SWITCH_X + 1.0
